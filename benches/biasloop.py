@@ -5,9 +5,11 @@ operating point and a large capacitor couples the test signal, so the return
 v(gate) / v(test) is the loop transmission with every block still loading the
 gate node. The crystal's motional arm is left out (only C0 remains), because
 it acts only within a few hertz of 32.768 kHz, where the bias loop has long
-fallen below unity gain; the crossing is checked to lie below 10 kHz.
+fallen below unity gain; the crossing is checked to lie below 10 kHz. The
+detector is enabled, as it is while the search steps the code.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +21,8 @@ import xo
 ROOT = Path(__file__).resolve().parents[1]
 MIN_CODE = 16
 M1 = "XM1 xout gate vss vss sg13_lv_nmos"
+LOWEST_HZ = 0.01
+NEAR_CRYSTAL_HZ = 10e3
 
 
 def broken_netlist(text):
@@ -28,7 +32,7 @@ def broken_netlist(text):
                         "XM1 xout m1g vss vss sg13_lv_nmos")
 
 
-def deck(corner, netlist, code):
+def deck(corner, netlist, code, nodeset=""):
     return f"""GATXO bias-loop transmission at code {code}
 .include {corner.header}
 .include {netlist}
@@ -41,16 +45,20 @@ Cdd vdd 0 1n
 Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 {preload.code_levels(code, corner.vdd)}
-Xen det_en 0 level v=0
+Xen det_en 0 level v={corner.vdd}
 Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
 Xpins xin xout 0 pins
 C0 xin xout 1.5p
 
+{nodeset}
 .options num_threads=1
 .control
-ac dec 40 1 1meg
+set wr_singlescale
+op
+print all > op.txt
+ac dec 40 {LOWEST_HZ:g} 1meg
 let loop = v(xdut.xcore.gate) / v(xdut.xcore.test)
 wrdata loop.dat real(loop) imag(loop)
 .endc
@@ -58,45 +66,125 @@ wrdata loop.dat real(loop) imag(loop)
 """
 
 
+def read_operating_point(path):
+    """Node voltages of an ngspice 'print all' of an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise xo.MeasurementError(f"{path}: no operating point")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except (AttributeError, ValueError) as err:
+            raise xo.MeasurementError(f"{path}: unreadable line '{line}'") from err
+    if not values:
+        raise xo.MeasurementError(f"{path}: empty operating point")
+    return values
+
+
+def nodeset(values):
+    """A .nodeset of every node voltage; branch currents and device-internal nodes are left out."""
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in values.items() if "#" not in name)
+
+
+def rest_state(log, values, code):
+    """Fail unless the operating point is a DC solution."""
+    # ngspice falls back to a short transient when Newton, gmin and source stepping all fail,
+    # and hands its last point to the ac run; with time constants of ms that point is no rest state
+    if "transient op" in log.lower():
+        raise xo.MeasurementError(f"code {code}: no DC operating point, ngspice fell back to a transient")
+    gate, m1g = values.get("xdut.xcore.gate"), values.get("xdut.xcore.m1g")
+    if gate is None or m1g is None:
+        raise xo.MeasurementError(f"code {code}: gate or m1g missing from the operating point")
+    if abs(gate - m1g) > 1e-3:
+        raise xo.MeasurementError(f"code {code}: {1e3 * (gate - m1g):.1f} mV across the break inductor")
+
+
+def checked(frequency, loop):
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 10:
+        raise xo.MeasurementError("frequency and loop must be equal 1-D arrays of 10 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise xo.MeasurementError("frequency or loop holds nan or inf")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise xo.MeasurementError("frequency must be positive and rising")
+    if np.any(loop == 0):
+        raise xo.MeasurementError("loop is zero at some frequency")
+    return frequency, loop
+
+
 def phase_margin(frequency, loop):
-    """Margin at the first unity crossing of the loop transmission of a negative-feedback loop."""
-    gain = -np.asarray(loop)
+    """Smallest margin over the unity crossings of a negative-feedback loop, and its crossing.
+
+    loop is the return v(gate) / v(test), the negative of the loop gain.
+    """
+    frequency, loop = checked(frequency, loop)
+    gain = -loop
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise xo.MeasurementError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz, no crossing")
-    phase = np.unwrap(np.angle(gain))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    if abs(np.degrees(phase[0])) > 30:
-        raise xo.MeasurementError(f"phase {np.degrees(phase[0]):.0f} deg at {frequency[0]:g} Hz, not negative feedback")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
+    if magnitude[-1] >= 1:
         raise xo.MeasurementError("loop gain never falls below 1")
-    k = below[0]
-    share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    crossing = float(np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1])))
-    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + float(np.degrees(phase_at)), crossing
+
+    # feedback sign at the bottom of the sweep, where the gain is largest
+    # a minimum-phase loop with negative feedback lags by about 90 deg for each decade per decade
+    # of its gain's slope, so 0 for a finite gain and 90 for an integrator; positive feedback is 180 deg off
+    bottom = frequency <= 2 * frequency[0]
+    if np.count_nonzero(bottom) < 3:
+        raise xo.MeasurementError("fewer than 3 points in the lowest octave")
+    slope = np.polyfit(np.log10(frequency[bottom]), np.log10(magnitude[bottom]), 1)[0]
+    phase = np.unwrap(np.angle(gain))
+    expected = np.pi / 2 * slope
+    low = np.mean(phase[bottom])
+    turns = np.round((low - expected) / (2 * np.pi))
+    phase -= 2 * np.pi * turns
+    if abs(low - 2 * np.pi * turns - expected) > np.pi / 4:
+        raise xo.MeasurementError(f"phase {np.degrees(phase[0]):.0f} deg at {frequency[0]:g} Hz with a slope of "
+                                  f"{slope:.2f}, not negative feedback")
+
+    # margin at each unity crossing
+    level = np.log(magnitude)
+    above = level >= 0
+    margins = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        share = level[k] / (level[k] - level[k + 1])
+        crossing = float(np.exp(np.log(frequency[k]) + share * np.log(frequency[k + 1] / frequency[k])))
+        phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+        margins.append((180.0 + float(np.degrees(phase_at)), crossing))
+    return min(margins)
 
 
 def main():
     corner = preload.Corner()
     netlist = corner.folder / "broken.spice"
     netlist.write_text(broken_netlist(Path(corner.netlist).read_text()))
-    margins = {}
-    for code in range(MIN_CODE, 32):
+
+    # codes in the search's order, each seeded with the rest state of the code above
+    # from a zero start, Newton, gmin and source stepping all failed at code 19 at ss
+    margins, crossings, seed = {}, {}, ""
+    for code in range(31, MIN_CODE - 1, -1):
         folder = corner.folder / f"code_{code}"
-        xo.run_ngspice(deck(corner, netlist, code), folder, "run")
-        data = np.loadtxt(folder / "loop.dat", ndmin=2)
-        frequency = data[:, 0]
-        loop = data[:, 1] + 1j * data[:, 3]
-        margin, crossing = phase_margin(frequency, loop)
-        if crossing > 10e3:
+        log = xo.run_ngspice(deck(corner, netlist, code, seed), folder, "run")
+        values = read_operating_point(folder / "op.txt")
+        rest_state(log, values, code)
+        seed = nodeset(values)
+
+        frequency, wave = xo.read_wrdata(folder / "loop.dat", ["real", "imag"])
+        margin, crossing = phase_margin(frequency, wave["real"] + 1j * wave["imag"])
+        if crossing > NEAR_CRYSTAL_HZ:
             raise xo.MeasurementError(f"code {code}: crossing at {crossing:.0f} Hz, near the crystal")
-        margins[code] = margin
+        margins[code], crossings[code] = margin, crossing
+        print(f"drain_code_{code}_v = {values['xout']:.4f}")
         print(f"margin_code_{code}_deg = {margin:.2f}")
         print(f"crossing_code_{code}_hz = {crossing:.1f}")
+
     worst = min(margins, key=margins.get)
     print(f"worst_code = {worst}")
+    print(f"worst_crossing_hz = {crossings[worst]:.1f}")
     print(f"phase_margin_deg = {margins[worst]:.2f}")
 
 

@@ -90,7 +90,9 @@ def deck_lines(vvp, vdd, run_folder=None, name="cal", input_cap=INPUT_CAP_F, pre
         "",
         f".model {name}_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g}",
         f"a{name}_in [{' '.join(INPUTS)}] [{' '.join(digital_in)}] {name}_in",
-        f".model {name}_out dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g}"
+        # an output still unknown before the first clock edge resets the logic reads as low,
+        # as the reset flops do, rather than sitting at mid-rail on the result latches
+        f".model {name}_out dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0"
         f" t_rise={EDGE_S:.3g} t_fall={EDGE_S:.3g}",
         f"a{name}_out [{' '.join(digital_out)}] [{' '.join(driven)}] {name}_out",
     ]

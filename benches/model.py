@@ -263,8 +263,8 @@ class CornerModel:
         self.start = self.coupling * gm.thermal_amplitude(self.temp, self.c_load)
 
     def search(self, trip=gm.TRIP_GATE, w_cycles=gm.W_CYCLES, min_code=gm.MIN_CODE,
-               timeout_cycles=gm.TRIP_TIMEOUT):
-        return gm.search(self.oscillator, self.start, trip, w_cycles, min_code, timeout_cycles)
+               timeout_cycles=gm.TRIP_TIMEOUT, release=None):
+        return gm.search(self.oscillator, self.start, trip, w_cycles, min_code, timeout_cycles, release)
 
 
 def drive_run(corner, code, amplitude, per_volt, cycles):
@@ -296,12 +296,17 @@ def drive_run(corner, code, amplitude, per_volt, cycles):
     raise xo.MeasurementError(f"the drive run stopped on timestep at every step down to {points} a cycle")
 
 
-def settled_code(corner_env, trip=gm.TRIP_GATE):
-    """Code the search settles on at the corner, from the model with the given gate trip.
+def settled_search(corner_env, trip=gm.TRIP_GATE, release=None):
+    """The model's search at the corner with the given gate trip and release.
 
     Like the logic, a search whose first trip comes after the timeout ends at full code.
     """
-    return CornerModel(corner_env).search(trip).code
+    model = CornerModel(corner_env)
+    return model, model.search(trip, release=release)
+
+
+def settled_code(corner_env, trip=gm.TRIP_GATE, release=None):
+    return settled_search(corner_env, trip, release)[1].code
 
 
 def main():

@@ -11,11 +11,16 @@ C0 xin xout 1.5p
 * crystal with a charge kick on its motional capacitor, which sets the
 * motional energy at the start of a run without disturbing the operating point
 * a kick at the first time point stalled the step at ff, so it waits 1 us and ramps over 100 ns
-.subckt xtal_kick xin xout params: vcm=0 tkick=1u
+* a second kick of vcm2 at tsecond, a whole number of cycles after the first, lands on the
+* same phase of the motional charge and so changes the amplitude by vcm2
+.subckt xtal_kick xin xout params: vcm=0 tkick=1u tfirst=1u vcm2=0 tsecond=1
 Rm xout m1 50k
 Lm m1 m2 9436.27
 Cm m2 xin 2.5f
-Ikick xin m2 pwl(0 0 1u 0 1.1u {2.5f*vcm/tkick} {tkick+1u} {2.5f*vcm/tkick} {tkick+1.1u} 0)
+Ikick xin m2 pwl(0 0 {tfirst} 0 {tfirst+0.1u} {2.5f*vcm/tkick} {tfirst+tkick} {2.5f*vcm/tkick}
++ {tfirst+tkick+0.1u} 0)
+Isecond xin m2 pwl(0 0 {tsecond} 0 {tsecond+0.1u} {2.5f*vcm2/tkick} {tsecond+tkick} {2.5f*vcm2/tkick}
++ {tsecond+tkick+0.1u} 0)
 C0 xin xout 1.5p
 .ends xtal_kick
 

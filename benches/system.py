@@ -19,31 +19,51 @@ import preload
 import trip
 import xo
 
-POINTS_PER_CYCLE = 128
+# at 512 points a cycle no short step follows a long one at a squarer edge, where coarser steps
+# stalled or let a result latch jump to a second solution of the trapezoidal step
+POINTS_PER_CYCLE = 512
 
 # the squarer's edges take most of the points, so a looser reltol costs little accuracy here
 # and saves 40% of the time; the lossless tank check bounds what it costs the envelope
 # no klu: with it a result latch jumped to its other state in mid-run with every input at rest
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-14 chgtol=1e-16 gmin=1e-18 num_threads=1"
-RETRY_POINTS = (POINTS_PER_CYCLE, 150, 176)
 
 RAMP = 100e-6
 POR_RELEASE = 300e-6
 CONFIRM_CYCLES = 256
 BELOW_TRIP = 0.005
 TRIP_TOLERANCE = 0.002
-FIRST_TRIP_BUDGET = 900
+# run 1 gives up when det has not risen within TRIP_WINDOW cycles of the start (the trip came
+# about 125 cycles after reset at tt), or valid within VALID_WINDOW cycles of det
+TRIP_WINDOW = 300
+VALID_WINDOW = CONFIRM_CYCLES + 40
+# run 1 kicks the crystal once the bias and xin's dc have settled from the supply ramp (xin's
+# dc comes 26 mV low at 0.5 ms, which the negative-peak detector reads as amplitude)
+RUN1_KICK = 4e-3
+
+# run 2 starts ABOVE_TRIP over the trip, and SECOND_KICK cycles after the first kick it is
+# kicked down to ABOVE_RELEASE over the amplitude where det falls
 ABOVE_TRIP = 0.001
+ABOVE_RELEASE = 0.0005
+KICK_START = 1e-6
+SECOND_KICK = 40
 FIRST_WAIT = 48
-SHORT_WAIT = 1024
+MIN_WAIT = 128
 CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10
 
+# result latches, input and output
+LATCHES = [("code_in4", "code4"), ("code_in3", "code3"), ("code_in2", "code2"), ("code_in1", "code1"),
+           ("code_in0", "code0"), ("valid_in", "clk_valid"), ("done_in", "cal_done")]
+
 SAVED = ["xin", "xout", "gate", "shift", "clk_out", "det", "det_en", "code4", "code3", "code2",
-         "code1", "code0", "clk_valid", "cal_done", "vdd_logic", "idd", "ilogic"]
+         "code1", "code0", "clk_valid", "cal_done", "vdd_logic", "idd", "ilogic",
+         "code_in4", "code_in3", "code_in2", "code_in1", "code_in0", "valid_in", "done_in", "vref"]
 PROBES = ["v(xin)", "v(xout)", "v(xdut.xanalog.xcore.gate)", "v(xdut.xanalog.xcore.lsout)",
           "v(clk_out)", "v(det)", "v(det_en)", "v(code4)", "v(code3)", "v(code2)", "v(code1)",
-          "v(code0)", "v(clk_valid)", "v(cal_done)", "v(vdd_logic)", "i(vsupply)", "i(vlogic)"]
+          "v(code0)", "v(clk_valid)", "v(cal_done)", "v(vdd_logic)", "i(vsupply)", "i(vlogic)",
+          "v(code_in4)", "v(code_in3)", "v(code_in2)", "v(code_in1)", "v(code_in0)", "v(valid_in)",
+          "v(done_in)", "v(vref)"]
 
 LOGIC = """* the logic's output buffers on its switched supply
 .subckt logic_buffer state out supply vss
@@ -77,14 +97,51 @@ class Corner(preload.Corner):
     pass
 
 
-def deck(corner, vvp, folder, vcm, cycles, ramp, stop_on, stop_after, points=POINTS_PER_CYCLE):
-    """A whole-circuit deck with the logic bridged in, ended stop_after seconds after stop_on rises."""
+def control(stages, tail, step, level):
+    """ngspice control lines for a run that ends early at a stage whose node does not rise.
+
+    stages holds (node, window): each node must rise past level within its window, counted
+    from the previous node's rise (or from time 0), and the run goes on for tail seconds after
+    the last one. The planned end is echoed, so that a run cut short can be told from one
+    that stopped where it was meant to.
+    """
+    stop = sum(window for _, window in stages) + tail + xo.PERIOD
+    lines = [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"]
+    setup = []
+    indent = ""
+    for depth, (node, window) in enumerate(stages):
+        setup = [f"let tmark = {0 if depth == 0 else 'tlast'} + {window:.6g}",
+                 f"stop when v({node}) > {level:.4g}",
+                 "stop when time > $&tmark"]
+        if depth == 0:
+            lines = setup + lines
+        else:
+            lines += [indent + "delete all"] + [indent + line for line in setup] + [indent + "resume"]
+        lines += [indent + "let tlast = time[length(time) - 1]",
+                  indent + f"let vlast = v({node})[length(time) - 1]",
+                  indent + "let tend = tmark",
+                  indent + f"if vlast > {level:.4g}"]
+        indent += "  "
+    lines += [indent + "delete all", indent + f"let tend = tlast + {tail:.6g}",
+              indent + "stop when time > $&tend", indent + "resume"]
+    for depth in range(len(stages)):
+        indent = indent[:-2]
+        lines.append(indent + "end")
+    lines.append('echo "planned_end_s = $&tend"')
+    return "\n".join(lines)
+
+
+def deck(corner, vvp, folder, vcm, ramp, stages, tail, points=POINTS_PER_CYCLE, first_kick=KICK_START,
+         second=None):
+    """A whole-circuit deck with the logic bridged in, run through the stages of control()."""
     vdd = corner.vdd
     step = xo.PERIOD / points
-    stop = (cycles + 0.5) * xo.PERIOD
     supply = (f"Vsupply vdd_src 0 pwl(0 0 {ramp:.6g} {vdd})" if ramp
               else f"Vsupply vdd_src 0 {vdd}")
     probes = " ".join(PROBES)
+    kicks = f" tfirst={first_kick:.6g}"
+    if second:
+        kicks += f" vcm2={second[0]:.6g} tsecond={second[1]:.6g}"
     return f"""GATXO whole circuit with the search logic
 .include {corner.header}
 .include {corner.netlist}
@@ -106,7 +163,7 @@ Xdut vdd 0 xin xout vref iref por_n clk_out det det_en clk_valid cal_done code4 
 + vdd_logic code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in gatxo_chip
 Cclk clk_out 0 100f
 Xpins xin xout 0 pins
-Xxtal xin xout xtal_kick vcm={vcm:.6g}
+Xxtal xin xout xtal_kick vcm={vcm:.6g}{kicks}
 
 * search logic
 {cosim.deck_lines(vvp, vdd, run_folder=folder, input_cap=0, prefix="logic_")}
@@ -118,29 +175,51 @@ Vrst_pin por_n rst_n 0
 .save {probes}
 .control
 set wr_singlescale
-stop when v({stop_on}) > {0.9 * vdd:.4g}
-tran {step:.6g} {stop:.6g} 0 {step:.6g}
-let tlast = time[length(time) - 1]
-if tlast < {stop * 0.999:.6g}
-  let tend = tlast + {stop_after:.6g}
-  delete all
-  stop when time > $&tend
-  resume
-end
+{control(stages, tail, step, 0.9 * vdd)}
 wrdata run.dat {probes}
 .endc
 .end
 """
 
 
-def run(corner, name, top, params, vcm, cycles, ramp, stop_on, stop_after):
+def run(corner, name, top, params, vcm, ramp, stages, tail, first_kick=KICK_START, second=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.build(folder, top, params)
-    log = xo.run_stepped(lambda points: deck(corner, vvp, folder, vcm, cycles, ramp, stop_on, stop_after, points),
-                         RETRY_POINTS, folder, "run")
+    log = xo.run_ngspice(deck(corner, vvp, folder, vcm, ramp, stages, tail, first_kick=first_kick,
+                                    second=second), folder, "run")
     cosim.check_log(log)
-    return xo.read_wrdata(folder / "run.dat", SAVED)
+    time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
+    planned = xo.measured(log, "planned_end_s")
+    if time[-1] < planned * (1 - 1e-4):
+        raise xo.MeasurementError(f"{name}: the run ended at {time[-1]:.6g} s, short of {planned:.6g} s")
+    jumps = latch_jumps(time, wave, corner.vdd, RAMP if ramp else 0.0)
+    if jumps:
+        raise xo.MeasurementError(f"{name}: result latch changed state against its input: {'; '.join(jumps)}")
+    return time, wave
+
+
+def latch_jumps(time, wave, vdd, after):
+    """Every result-latch edge whose input sat on the other side of half supply."""
+    missing = [name for pair in LATCHES for name in pair if name not in wave]
+    if missing:
+        raise xo.MeasurementError(f"latch check: {', '.join(missing)} not saved")
+    jumps = []
+    for source, latch in LATCHES:
+        for rising in (True, False):
+            for edge in xo.crossings(time, wave[latch], vdd / 2, rising):
+                if edge <= after:
+                    continue
+                level = np.interp(edge, time, wave[source])
+                if (level > vdd / 2) != rising:
+                    jumps.append(f"{latch} {'rose' if rising else 'fell'} at {edge * 1e3:.4f} ms "
+                                 f"with {source} at {level:.3f} V")
+    return jumps
+
+
+def code_series(wave, vdd):
+    """The latched code at every time point."""
+    return sum((wave[f"code{bit}"] > vdd / 2).astype(int) << bit for bit in range(5))
 
 
 def code_at(wave, vdd, index):
@@ -164,6 +243,20 @@ def clean_cycles(time, clock, vdd, start, cycles):
     return bool(np.all(np.abs(periods / xo.PERIOD - 1) < 0.01)), len(edges)
 
 
+def period_disturbance(time, clock, vdd, step, before, after):
+    """Largest change of a clk_out period after a step against the median of the periods before it."""
+    edges = xo.crossings(time, clock, vdd / 2, rising=True)
+    earlier = edges[(edges < step) & (edges >= step - (before + 0.5) * xo.PERIOD)]
+    later = edges[(edges >= step) & (edges <= step + (after + 0.5) * xo.PERIOD)]
+    if len(earlier) < before or len(later) < after:
+        raise xo.MeasurementError(f"{len(earlier)} clk_out edges before and {len(later)} after the step at "
+                                  f"{step:.6g} s, {before} and {after} needed")
+    baseline = float(np.median(np.diff(earlier)))
+    periods = np.diff(np.concatenate((earlier[-1:], later)))
+    worst = int(np.argmax(np.abs(periods - baseline)))
+    return float(periods[worst] - baseline)
+
+
 def amplitude_crossing(time, gate, level, start):
     """Start of the first whole cycle whose gate amplitude exceeds level."""
     cycles = int((time[-1] - start) / xo.PERIOD) - 1
@@ -172,40 +265,71 @@ def amplitude_crossing(time, gate, level, start):
     return start + above[0] * xo.PERIOD if len(above) else None
 
 
-def first_trip(corner, per_volt, trip_gate):
-    """Run 1: supply and reset edges, full code, preloaded 5 mV below the trip."""
+def excursions(time, xin, vref, start, cycles):
+    """Depth of each cycle's trough of xin below vref, which is what the detector reads."""
+    stop = start + cycles * xo.PERIOD
+    if start < time[0] or stop > time[-1]:
+        raise xo.MeasurementError(f"excursion window {start:.6g}..{stop:.6g} s lies outside the run")
+    edges = start + xo.PERIOD * np.arange(cycles + 1)
+    depth = np.empty(cycles)
+    for index, (t0, t1) in enumerate(zip(edges[:-1], edges[1:])):
+        keep = (time >= t0) & (time < t1)
+        if np.count_nonzero(keep) < 16:
+            raise xo.MeasurementError(f"only {np.count_nonzero(keep)} points in the cycle at {t0:.6g} s")
+        depth[index] = xo.average(time, vref, t0, t1) - xin[keep].min()
+    return edges[:-1], depth
+
+
+def first_trip(corner, per_volt, trip_xin, trip_gate):
+    """Run 1: supply and reset edges, then full code, kicked 5 mV below the trip."""
     vdd = corner.vdd
+    stages = [("det", RUN1_KICK + TRIP_WINDOW * xo.PERIOD), ("clk_valid", VALID_WINDOW * xo.PERIOD)]
     time, wave = run(corner, "first_trip", "gatxo_cal", {}, (trip_gate - BELOW_TRIP) / per_volt,
-                     FIRST_TRIP_BUDGET, RAMP, "clk_valid", 10 * xo.PERIOD)
+                     RAMP, stages, 10 * xo.PERIOD, first_kick=RUN1_KICK)
     ok = True
 
-    start = POR_RELEASE + 10 * xo.PERIOD
-    print(f"gate_after_reset_mv = {xo.cycle_amplitudes(time, wave['gate'], start, 5).mean() * 1e3:.2f}")
+    # before the kick there is no oscillation, so det and valid must stay low (R10)
+    quiet = (time > POR_RELEASE) & (time < RUN1_KICK)
+    if wave["det"][quiet].max() > vdd / 2 or wave["clk_valid"][quiet].max() > vdd / 2:
+        print("first trip: det or valid rose after reset with no oscillation")
+        ok = False
+
+    start = RUN1_KICK + 4 * xo.PERIOD
+    print(f"gate_after_kick_mv = {xo.cycle_amplitudes(time, wave['gate'], start, 5).mean() * 1e3:.2f}")
     t_trip = amplitude_crossing(time, wave["gate"], trip_gate, start)
-    t_valid = first_rise(time, wave["clk_valid"], vdd / 2)
-    if t_trip is None:
-        print("first trip: the gate amplitude never reached the trip")
+    t_det = first_rise(time, wave["det"], vdd / 2, after=POR_RELEASE)
+    if t_trip is None or t_det is None:
+        print("first trip: the gate amplitude never reached the trip" if t_trip is None
+              else "first trip: det never rose")
         return False
     print(f"t_trip_ms = {t_trip * 1e3:.3f}")
     window = (t_trip - 6 * xo.PERIOD, t_trip - xo.PERIOD)
     print(f"drain_trip_v = {xo.average(time, wave['xout'], *window):.4f}")
+    near = (time >= window[0]) & (time <= window[1])
+    print(f"drain_trough_trip_v = {wave['xout'][near].min():.4f}")
+    print(f"drain_crest_trip_v = {wave['xout'][near].max():.4f}")
     print(f"shift_trip_v = {xo.average(time, wave['shift'], *window):.4f}")
 
+    # det may rise once xin's trough reaches the trip of the detector, which the trip bench
+    # measures on a sine; the trough lies a little deeper than the fundamental's amplitude
+    cycles = int((t_det - start) / xo.PERIOD) + 1
+    begins, depth = excursions(time, wave["xin"], wave["vref"], start, cycles)
+    reached = np.nonzero(depth >= trip_xin - TRIP_TOLERANCE)[0]
+    if not len(reached) or begins[reached[0]] > t_det:
+        print("first trip: det rose while xin's trough was still 2 mV short of the trip")
+        ok = False
+    at_det = np.searchsorted(begins, t_det) - 1
+    print(f"det_trough_mv = {depth[at_det] * 1e3:.2f}")
+    print(f"det_gate_mv = {xo.cycle_amplitudes(time, wave['gate'], begins[at_det], 1)[0] * 1e3:.2f}")
+    print(f"det_after_trip_cycles = {(t_det - t_trip) / xo.PERIOD:.1f}")
+
+    t_valid = first_rise(time, wave["clk_valid"], vdd / 2)
     if t_valid is None:
         print("first trip: valid never rose")
         return False
-    # the trip is known to about 1 mV, so det may rise a little before the amplitude crossing
-    t_near = amplitude_crossing(time, wave["gate"], trip_gate - TRIP_TOLERANCE, start)
-    t_det = first_rise(time, wave["det"], vdd / 2, after=POR_RELEASE)
-    if t_det is None or t_det < t_near:
-        print("first trip: det rose while the amplitude was still 2 mV below the trip")
-        ok = False
-    else:
-        print(f"det_after_trip_cycles = {(t_det - t_trip) / xo.PERIOD:.1f}")
-    cycles = (t_valid - t_trip) / xo.PERIOD
-    print(f"trip_to_valid_cycles = {cycles:.1f}")
-    if cycles < CONFIRM_CYCLES:
-        print("first trip: valid rose before the trip was confirmed 256 cycles later")
+    print(f"det_to_valid_cycles = {(t_valid - t_det) / xo.PERIOD:.1f}")
+    if t_valid - t_det < CONFIRM_CYCLES * xo.PERIOD:
+        print("first trip: valid rose less than 256 cycles after det")
         ok = False
 
     after_reset = np.searchsorted(time, start)
@@ -221,19 +345,51 @@ def first_trip(corner, per_volt, trip_gate):
     if not running:
         print(f"first trip: clk_out gave {edges} edges in the 20 cycles before valid")
         ok = False
+    change = period_disturbance(time, wave["clk_out"], vdd, t_valid, 20, 8)
+    print(f"first_step_period_change_ns = {change * 1e9:.1f}")
     return ok
 
 
-def end_game(corner, per_volt, trip_gate, settled):
-    """Run 2: one code above the settled code, preloaded just above the trip."""
+def end_wait(oscillator, settled, start, release):
+    """Cycles for W: twice the model's time from the preload, over the first wait at the code
+    above, down to the release at the settled code, and at least MIN_WAIT."""
+    above = oscillator.evolve(settled + 1, start, FIRST_WAIT * xo.PERIOD)
+    seconds = oscillator.time_to(settled, above, release)
+    if not np.isfinite(seconds) or seconds <= 0:
+        raise xo.MeasurementError(f"the model's envelope at code {settled} does not fall from "
+                                  f"{above * 1e3:.2f} to {release * 1e3:.2f} mV")
+    return max(MIN_WAIT, int(np.ceil(2 * seconds / xo.PERIOD)))
+
+
+def end_game(corner, per_volt, trip_gate, release_gate, settled, wait):
+    """Run 2: one code above the settled code, det high, then just above the release."""
     vdd = corner.vdd
-    params = {"START_CODE": settled + 1, "W": SHORT_WAIT, "FIRST_WAIT": FIRST_WAIT}
-    budget = FIRST_WAIT + SHORT_WAIT + CLEAN_CYCLES + COLLAPSE_CYCLES + 60
-    time, wave = run(corner, "end_game", "gatxo_cal_endgame", params,
-                     (trip_gate + ABOVE_TRIP) / per_volt, budget, 0, "cal_done",
-                     (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD)
+    params = {"START_CODE": settled + 1, "W": wait, "FIRST_WAIT": FIRST_WAIT}
+    stages = [("cal_done", (FIRST_WAIT + wait + 60) * xo.PERIOD)]
+    # det rises on the first kick, just above the trip, and the second kick takes the amplitude
+    # down to just above the release before the first sample, as after a step of the search
+    first, second = trip_gate + ABOVE_TRIP, release_gate + ABOVE_RELEASE
+    kick = ((second - first) / per_volt, KICK_START + SECOND_KICK * xo.PERIOD)
+    time, wave = run(corner, "end_game", "gatxo_cal_endgame", params, first / per_volt, 0, stages,
+                     (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD, second=kick)
     ok = True
 
+    codes = code_series(wave, vdd)
+    stepped = np.nonzero(codes == settled)[0]
+    if not len(stepped):
+        print(f"end game: the code never reached {settled}")
+        return False, None
+    t_step = time[stepped[0]]
+    print(f"step_ms = {t_step * 1e3:.3f}")
+    det_rises = xo.crossings(time, wave["det"], vdd / 2, rising=True)
+    if not len(det_rises) or det_rises[0] > kick[1]:
+        print("end game: det did not rise before the second kick")
+        ok = False
+    if np.interp(t_step, time, wave["det"]) < vdd / 2:
+        print("end game: det was not high at the step")
+        ok = False
+    amplitude = xo.cycle_amplitudes(time, wave["gate"], kick[1] + 2 * xo.PERIOD, 5).mean()
+    print(f"gate_after_second_kick_mv = {amplitude * 1e3:.2f}")
     t_done = first_rise(time, wave["cal_done"], vdd / 2)
     if t_done is None:
         print("end game: done never rose")
@@ -246,9 +402,12 @@ def end_game(corner, per_volt, trip_gate, settled):
         ok = False
 
     det_falls = xo.crossings(time, wave["det"], vdd / 2, rising=False)
+    det_falls = det_falls[det_falls > t_step]
     if not len(det_falls) or det_falls[0] > t_done:
         print("end game: det did not fall before done")
         ok = False
+    else:
+        print(f"det_fall_after_step_cycles = {(det_falls[0] - t_step) / xo.PERIOD:.1f}")
     det_en_falls = xo.crossings(time, wave["det_en"], vdd / 2, rising=False)
     if not len(det_en_falls) or abs(det_en_falls[-1] - t_done) > 2e-6:
         print("end game: det_en did not fall with done")
@@ -290,18 +449,25 @@ def main():
         raise xo.MeasurementError(f"integration adds {drift * 1e6:.1f} uV per 100 cycles, more than 10")
 
     per_volt, gate_over_xin = preload.kick(corner)
-    trip_gate = trip.rise(corner) * gate_over_xin
+    trip_xin = trip.rise(corner)
+    trip_gate = trip_xin * gate_over_xin
     print(f"trip_gate_mv = {trip_gate * 1e3:.2f}")
+    fall = trip.ramp(corner, "ramp_down", trip.ramp_points(trip_xin, trip.FALL), False)
+    release_gate = fall["amplitude"] * gate_over_xin
+    print(f"release_gate_mv = {release_gate * 1e3:.2f}")
 
-    ok = first_trip(corner, per_volt, trip_gate)
+    ok = first_trip(corner, per_volt, trip_xin, trip_gate)
 
-    settled = model.settled_code(os.environ, trip_gate)
+    search_model, result = model.settled_search(os.environ, trip_gate, release_gate)
+    settled = result.code
     print(f"settled_code = {settled}")
     if settled >= 31:
         print("end game: the model's search ends at full code, so there is no code above it")
         ended, current = False, None
     else:
-        ended, current = end_game(corner, per_volt, trip_gate, settled)
+        wait = end_wait(search_model.oscillator, settled, release_gate + ABOVE_RELEASE, release_gate)
+        print(f"end_wait_cycles = {wait}")
+        ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled, wait)
     ok = ok and ended
 
     if current is None:

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan.
 Each finding below names a case that breaks the plan, its severity, the fix that the design carries, and the test or run that covers it.
-A second reading of the plan found two cases about the logic's power switching (P1 and P2).
+A second reading of the plan found three cases about the logic's power switching and the first-trip timeout (P1 to P3), and a review of the first circuit and of the plan's changes found R17 to R37.
 Where a run is named, its figures are in the sign-off report of that bench; where a part is not built yet, the case stands on the pending list.
 
 .. list-table::
@@ -105,3 +105,113 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
      - The co-simulated logic keeps driving its outputs after the header opens, so a wrong latch enable would still pass, and det_en is left to unpowered logic.
      - det_en derives from the latched done on the unswitched supply. In the system bench the logic's outputs pass through buffers on the logic's switched supply, so they collapse when the header opens.
      - system run 2 checks that vdd_logic collapses, that the latched code holds and that the clock runs clean for 100 cycles
+   * - P3
+     - serious
+     - A detector that never trips lets the 2^15-cycle timeout latch code 31, which draws about 300 nA, and valid then rises near 1.5 s.
+     - Not built yet. The logic still ends a timed-out search at full code.
+     - not yet covered; on the pending list
+   * - R17
+     - serious
+     - The model's loss deck runs with the detector off, so its growth is about 17% faster than with the detector on, as during start-up.
+     - Not built yet.
+     - not yet covered; the model bench does not print its Rneg beside the negres figure
+   * - R18
+     - serious
+     - The follower level shift stacks three thresholds, so the drain dc at the trip spreads from 0.37 V (ff) to 0.75 V (ss).
+     - Not fixed in this circuit. A drain servo that sets lsout's dc against vref is the planned fix.
+     - system run 1 prints the drain dc at the trip; the spread stands on the pending list
+   * - R19
+     - serious
+     - M1 runs at an inversion coefficient near 2 at full code, so full-code Rneg is only 278 to 334 kOhm.
+     - Not fixed yet.
+     - negres at every corner
+   * - R20
+     - serious
+     - The minimum-length thin-oxide mirrors of the regulated-drain variant leak at ff and 70 C as much as they carry.
+     - The variant was not kept. Long thick-oxide mirrors are planned for the servo.
+     - not yet covered; the servo is not built
+   * - R21
+     - serious
+     - The level shift draws about 14 nA against 5 nA budgeted.
+     - Not fixed yet.
+     - system run 2 prints the supply current and its shares
+   * - R22
+     - minor
+     - The drain filter's line end adds 21 kOhm of the 35 kOhm of loss at tt.
+     - Not fixed yet.
+     - negres prints the loss of the bias network
+   * - R23
+     - serious
+     - Thin-oxide presets leak into the hold charge at ff and 70 C, and a hysteresis below the hold ripple lets det toggle each cycle near the trip, so det first rises below the trip that the trip bench reports.
+     - See the row's entry in the design notes on the detector trip.
+     - system run 1 checks that det does not rise 2 mV or more below the trip
+   * - R24
+     - minor
+     - Switching a DAC group on draws its gate charge from pbias and stretches one clk_out period after valid has risen.
+     - Measured, not reduced.
+     - system run 1 prints the largest clk_out period change after the first step (first_step_period_change_ns)
+   * - R25
+     - serious
+     - The bias-loop bench ran with the detector off and at rest, and its phase check at 1 Hz rejected any integrating loop.
+     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing. The code step at the trip amplitude is not built yet.
+     - biasloop bench at every corner; the code step is not yet covered
+   * - R26
+     - serious
+     - The whole-circuit run stalled where the squarer's first stage leaves its rail, and runs that passed by looser settings let a result latch jump to a second solution of a short trapezoidal step.
+     - The system bench runs at 512 points a cycle with trapezoidal integration, and every run fails if a result latch changes state while its input is on the other side of half supply, or if it ends short of its planned end.
+     - system bench at tt (function_typical) and at every corner
+   * - R27
+     - minor
+     - The squarer's unit bench aborted on an undecoupled supply and still printed figures from the short run.
+     - Not fixed yet.
+     - not yet covered
+   * - R28
+     - serious
+     - No row used the hold bench, so signoff run skipped it.
+     - Rows of the project's own configuration on each of the hold bench's cases.
+     - hold bench at every corner (rows hold_powerup, hold_search, hold_after_done, hold_restart, hold_wake_set, hold_wake_clear)
+   * - R29
+     - serious
+     - A wider M1 lowers the class-C gate dc, which would pin lsout at its floor at the 400 mV preload.
+     - M1 stays 1 um wide in this circuit.
+     - settle prints the gate dc at the preloads
+   * - R30
+     - serious
+     - A servo with a 1 nA tail puts its zero near the crossover and leaves about 37 deg at ss.
+     - Not built yet; the servo is not in this circuit.
+     - not yet covered
+   * - R31
+     - serious
+     - A valid timeout counted from the squarer's first toggles expires before a normal trip, and a runt at a counter carry can jump the count.
+     - Not built yet.
+     - not yet covered
+   * - R32
+     - serious
+     - With the first M1 the full-code Rneg at ss with wcs load capacitors gives a start-up time past 1 s.
+     - Not built yet; the start-up boost group is planned.
+     - negres at every corner; clock_valid_time on the pending list
+   * - R33
+     - minor
+     - A 0.57 V drain puts the crest at the trip above vdd - 0.12 V at 1.08 V.
+     - Not fixed yet; the servo will hold the drain near 0.53 V.
+     - system run 1 prints the drain dc at the trip
+   * - R34
+     - minor
+     - The current table and budget disagreed, and the loss sets the core's share.
+     - Not fixed yet.
+     - system run 2 prints the supply current and its shares
+   * - R35
+     - minor
+     - A make-before-break order on a DAC group's switches shorts pbias to vdd.
+     - No make-before-break order is used.
+     - system run 1 prints the period change at the first step; the boost release is not built
+   * - R36
+     - minor
+     - A por_n pulse shorter than the logic supply's rise releases the logic's reset before its supply is up.
+     - Not built yet.
+     - not yet covered
+   * - R37
+     - serious
+     - At ff and 70 C the 1 um M1 reaches a class-C gate dc of 0 V at 296 mV with 190 nA, below the trip.
+     - Not fixed yet; a narrower M1 and a start-up boost are planned.
+     - not yet covered; the model does not print the amplitude at which the gate dc reaches 0 V

@@ -321,14 +321,19 @@ class SearchResult:
 
 
 def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CODE,
-           timeout_cycles=TRIP_TIMEOUT):
+           timeout_cycles=TRIP_TIMEOUT, release=None):
     """Time course of the calibration search, from a gate amplitude at reset.
 
-    The detector is taken to follow the envelope, so det is high whenever the
-    gate amplitude is above the trip. Times count from the release of reset.
-    With timeout_cycles None the first-trip timeout is left out, which gives
-    the times that a late trip would have taken.
+    The detector is taken to follow the envelope: det rises when the gate
+    amplitude passes the trip and falls when it drops below the release, the
+    trip less the comparator's hysteresis (the trip itself when None). Times
+    count from the release of reset. With timeout_cycles None the first-trip
+    timeout is left out, which gives the times that a late trip would have taken.
     """
+    if release is None:
+        release = trip
+    if release > trip:
+        raise ModelError(f"release {release * 1e3:.1f} mV lies above the {trip * 1e3:.1f} mV trip")
     t_trip = oscillator.time_to(FULL_CODE, start, trip)
     t_valid = t_trip + (SYNC_CYCLES + CONFIRM_CYCLES) * PERIOD
     if timeout_cycles is not None and t_valid > timeout_cycles * PERIOD:
@@ -348,7 +353,7 @@ def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CO
         amplitude = oscillator.evolve(code, amplitude, w_cycles * PERIOD)
         t += w_cycles * PERIOD
         steps.append((t, code, amplitude))
-        if amplitude > trip and code > min_code:
+        if amplitude > release and code > min_code:
             code -= 1
         else:
             return SearchResult(t_trip, t_valid, t, code, False, steps)

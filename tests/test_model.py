@@ -248,3 +248,17 @@ def test_shift_follows_the_gate_from_each_code_operating_point():
     gate_dc, _, _, _ = osc.operating(31, 0.3)
     roomy, _, _, _ = oscillator(shift=0.5).operating(31, 0.3)
     assert gate_dc > roomy
+
+
+def test_search_with_hysteresis_ends_lower():
+    osc = oscillator()
+    plain = gm.search(osc, 0.25e-6, trip=0.315, w_cycles=8192, min_code=12)
+    held = gm.search(osc, 0.25e-6, trip=0.315, w_cycles=8192, min_code=12, release=0.300)
+    assert held.code <= plain.code
+    assert held.steps[-1][2] < 0.300
+    assert all(amplitude > 0.300 for _, _, amplitude in held.steps[1:-1])
+
+
+def test_search_release_above_the_trip_fails():
+    with pytest.raises(gm.ModelError, match="release"):
+        gm.search(oscillator(), 0.25e-6, trip=0.315, release=0.320)

@@ -29,7 +29,7 @@ Its output (lsout) reaches 0.01 V at the 400 mV preload, so the class-C gate DC 
 Three constraints set the values.
 
 - The output impedance must stay near 10 Mohm at the crossover. A first version with a 60 Mohm line and 10 pF left the lsout node loaded by the distributed capacitance of the R_b and lag lines, which added 25 to 30 degrees of lag near 1 kHz and gave -19 degrees of margin (biasloop, tt). The same version, run with the earlier thin-oxide nbias unit, let 0.26 V of 32 kHz ripple reach lsout at ff_1p32v_70c, where it clipped at the sink and held the drain at 0.44 V.
-- The biasloop bench requires the loop phase at 1 Hz to lie within 30 degrees. Mirrors of 2 to 4 um length gave the regulator a DC gain of several hundred with its pole below 1 Hz, and the bench rejected the loop at -58 to -84 degrees. The minimum-length mirrors set the DC gain to 14 to 17 and the phase at 1 Hz to 6 to 12 degrees.
+- The biasloop bench required the loop phase at 1 Hz to lie within 30 degrees. Mirrors of 2 to 4 um length gave the regulator a DC gain of several hundred with its pole below 1 Hz, and the bench rejected the loop at -58 to -84 degrees. The minimum-length mirrors set the DC gain to 14 to 17 and the phase at 1 Hz to 6 to 12 degrees. The bench has since been changed to sweep from 10 mHz and to judge the feedback sign against the slope of the gain there, so an integrating loop is no longer rejected.
 - At the trip the drain trough must stay at or above 0.1 V, and at 1.08 V the crest at or below 0.93 V. A 6:1 input pair (drain 0.534 V at rest) left the troughs at 0.06 to 0.08 V at tt, so the 2:1 pair was kept.
 
 Results
@@ -71,6 +71,7 @@ The present core was run as it stands, with thick-oxide level-shift sinks.
      - 65.7
 
 The present core's biasloop run at ss_1p08v_0c stops at code 19, where the operating point gives a loop gain of 0.086 at 1 Hz.
+That operating point was ngspice's transient fallback and not a rest state (see Operating point of the bias-loop bench). With seeded operating points and the detector on, the present core gives 61.2 deg at ss_1p08v_0c (biasloop, schematic).
 
 .. list-table:: preloaded at full code, core and dac alone, regulated
    :header-rows: 1

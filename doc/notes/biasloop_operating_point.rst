@@ -1,0 +1,62 @@
+Operating point of the bias-loop bench
+======================================
+
+The bias-loop bench breaks the loop at the gate of M1 with a 1e12 H inductor and a 1 F capacitor and runs an AC analysis at every code from MIN_CODE to 31.
+At ss_1p08v_0c it stopped at code 19 with a loop gain of 0.086 at 1 Hz, so no margin was measured there.
+
+Cause
+-----
+
+From its zero start ngspice found no DC solution at code 19 (detector off).
+Newton, dynamic and true gmin stepping and source stepping all failed, and ngspice then fell back to its transient operating point, the end of a short transient from the power-up state.
+The bias nodes have time constants of milliseconds, so the AC run was linearised about a state that is not at rest.
+
+.. list-table:: operating point at ss_1p08v_0c, detector off (biasloop deck, schematic)
+   :header-rows: 1
+
+   * - node
+     - code 18, converged
+     - code 19, transient fallback
+     - code 19, seeded from code 20
+   * - xin (V)
+     - 0.600
+     - 0.015
+     - 0.600
+   * - gate (V)
+     - 0.295
+     - 0.015
+     - 0.297
+   * - M1 gate behind the break (V)
+     - 0.295
+     - 0.002
+     - 0.297
+   * - lsout (V)
+     - 0.295
+     - 0.003
+     - 0.297
+   * - filt (V)
+     - 0.956
+     - 0.003
+     - 0.960
+   * - drain (V)
+     - 0.956
+     - 0.099
+     - 0.960
+   * - M1 current (nA)
+     - 160.7
+     - 0.0065
+     - 169.6
+
+In the fallback state xin sits at 15 mV against a vref of 0.6 V, although the xin line carries no DC current, and 13 mV lie across the break inductor.
+M1 is off, which is why the loop had no gain.
+Code 20 failed the same way when it was run on its own.
+With the detector on, every code at all three corners converged from the zero start, so the failure lies in the solver's start and not in the circuit.
+
+Fix
+---
+
+The bench runs the codes in the search's order, from 31 down to MIN_CODE, and seeds each operating point with a .nodeset of every node voltage of the code above.
+This is the state from which the circuit reaches each code in operation, and one code step moves the drain by 2.6 to 5.5 mV at the three corners.
+The circuit is unchanged.
+Every run fails if ngspice reports a transient operating point, or if more than 1 mV lies across the break inductor.
+Where both methods converged, the seeded runs give the same margins to 0.01 deg (codes 16 to 18 at ss_1p08v_0c).
