@@ -32,9 +32,13 @@ def main():
         raise xo.MeasurementError(f"integration adds {drift * 1e6:.1f} uV per 100 cycles, more than 10")
 
     per_volt, gate_over_xin = preload.kick(corner)
-    trip_gate = trip.rise(corner) * gate_over_xin
+    trip_xin = trip.rise(corner)
+    trip_gate = trip_xin * gate_over_xin
     print(f"trip_gate_mv = {trip_gate * 1e3:.2f}")
-    code = model.settled_code(os.environ, trip_gate)
+    fall = trip.ramp(corner, "ramp_down", trip.ramp_points(trip_xin, trip.FALL), False)
+    release_gate = fall["amplitude"] * gate_over_xin
+    print(f"release_gate_mv = {release_gate * 1e3:.2f}")
+    code = model.settled_code(os.environ, trip_gate, release_gate)
     print(f"code = {code}")
 
     growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES)

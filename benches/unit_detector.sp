@@ -143,6 +143,12 @@ let tr_a = trip_rise - period
 meas tran xin_min_rise min v(xin) from=$&tr_a to=$&trip_rise
 let tf_a = trip_fall - period
 meas tran xin_min_fall min v(xin) from=$&tf_a to=$&trip_fall
+let tr_low_a = trip_rise - 3*period
+let tr_low_b = trip_rise - period
+let tr_high_a = trip_rise + period
+let tr_high_b = trip_rise + 3*period
+meas tran replica_low avg v(replica) from=$&tr_low_a to=$&tr_low_b
+meas tran replica_high avg v(replica) from=$&tr_high_a to=$&tr_high_b
 
 * results of the ramp
 let xin_rise_mv = 1000*(0.6 - xin_min_rise)
@@ -150,6 +156,7 @@ let xin_fall_mv = 1000*(0.6 - xin_min_fall)
 let gate_rise_mv = 0.97*xin_rise_mv
 let gate_fall_mv = 0.97*xin_fall_mv
 let hysteresis_mv = xin_rise_mv - xin_fall_mv
+let hysteresis_replica_mv = 1000*(replica_high - replica_low)
 let settle_cycles = (t_first - ton)/period
 let ripple_mv = 1000*(hold_max - hold_min)
 let pulse_term_mv = 1000*((hold_min - (0.6 - trip_rise_xin)) - (replica_on - tap_on))
@@ -164,6 +171,7 @@ echo "trip_fall_xin_mv =" $&xin_fall_mv
 echo "trip_rise_gate_mv =" $&gate_rise_mv
 echo "trip_fall_gate_mv =" $&gate_fall_mv
 echo "hysteresis_xin_mv =" $&hysteresis_mv
+echo "hysteresis_replica_mv =" $&hysteresis_replica_mv
 echo "settle_cycles_at_345mv =" $&settle_cycles
 echo "hold_ripple_mv =" $&ripple_mv
 echo "current_on_na =" $&on_na
@@ -177,8 +185,9 @@ echo "hold_min_disabled_v =" $&hold_start $&hold_end
 echo "replica_min_disabled_v =" $&replica_start $&replica_end
 
 * settling close to the trip, and no false trip just below it
+* below is taken from the rising trip, because det starts low after enable
 let above = trip_rise_xin + 0.003
-let below = trip_fall_xin - 0.003
+let below = trip_rise_xin - 0.003
 let tsettle = ton + 200*period
 set above = "$&above"
 set below = "$&below"

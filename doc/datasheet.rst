@@ -13,6 +13,7 @@ Operation
 
 After por_n rises, the logic's reset synchroniser releases the search at code 31 with the detector enabled.
 The detector follows the negative peaks of xin on a held node, and the comparator sets det when the held peak passes the replica of the ladder tap.
+While det is high the comparator lifts the replica by about 6 mV, over twice the hold's ripple, so det falls about 9 to 10 mV of gate amplitude below the trip (trip bench, schematic).
 The first trip is accepted only when det is high at two samples 256 crystal cycles apart, and clk_valid then rises.
 The search steps the code down by one every W = 8192 cycles while det is high, and never below MIN_CODE = 16.
 When det is low at a sample, done rises, det_en falls, the result latches close and the logic's header opens.
@@ -43,6 +44,7 @@ Devices
 
 The blocks use sg13_lv devices, rhigh and cap_cmim.
 The nbias mirrors, the squarer's output mirror and the DAC's gate switches are sg13_hv devices, because a thin-oxide nmos of 1 um by 4 um conducts about 2 nA at zero gate voltage at ff and 70 C, and the thin-oxide switches leaked enough into pbias to cut the DAC step to 5.3 nA there.
+The detector's switches and presets and the comparator's hysteresis switch are sg13_hv devices as well, because thin-oxide ones tunnelled about 0.2 nA into the 1 nA hold charge at ff and 70 C.
 
 Characteristics
 ---------------

@@ -25,10 +25,13 @@ XMON det buffer vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=
 XMOP det buffer vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * hysteresis
-* 0.07 nA is added to the replica while det is high, which lifts it by about 1 mV
-* more would end the search up to a quarter step lower, nearer the 250 mV floor
-XMH hysteresis_source pbias vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMHE hysteresis_source det replica vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* 1 nA is added to the replica while det is high, which lifts it by 5.6 to 6.9 mV over the corners,
+* about two and a half times the hold ripple. More would end the search lower, nearer the 250 mV floor.
+* two units in series, as the hold charge, so the step follows the ripple over the corners
+XMH1 hysteresis_stack pbias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMH2 hysteresis_source pbias hysteresis_stack vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* thick-oxide switch on the replica, on while buffer is low, minimum size for 1 nA
+XMHE replica buffer hysteresis_source hysteresis_source sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * estimated wire loads
 Cw_first first vss 2f

@@ -32,7 +32,7 @@ make test   # the measurement tests, then signoff run on every configuration in 
 ## Sign-off
 
 `signoff` is the project's sign-off command and a tool the project needs, alongside ngspice, Icarus Verilog, Yosys and OpenROAD.
-The bias mirrors and DAC switches are thick-oxide sg13_hv devices and everything else is sg13_lv, rhigh and cap_cmim, for the reason given in the datasheet.
+The bias mirrors, the DAC switches and the detector's switches and presets are thick-oxide sg13_hv devices and everything else is sg13_lv, rhigh and cap_cmim, for the reasons given in the datasheet.
 It runs the benches at the three corners of the specification, holds every figure to the locked limits in `signoff/gatxo.limits.toml`, and prints a verdict as its last line.
 Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands on the pending list, `signoff/pending`, with its reason.
