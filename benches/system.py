@@ -41,14 +41,14 @@ VALID_WINDOW = CONFIRM_CYCLES + 40
 # dc comes 26 mV low at 0.5 ms, which the negative-peak detector reads as amplitude)
 RUN1_KICK = 4e-3
 
-# run 2 starts ABOVE_TRIP over the trip, and SECOND_KICK cycles after the first kick it is
-# kicked down to ABOVE_RELEASE over the amplitude where det falls
+# run 2 starts ABOVE_TRIP over the trip; the search steps about 61 cycles in, and SECOND_KICK
+# cycles after the first kick the amplitude is kicked down to BELOW_RELEASE under where det falls
 ABOVE_TRIP = 0.001
-ABOVE_RELEASE = 0.0005
+BELOW_RELEASE = 0.0015
 KICK_START = 1e-6
-SECOND_KICK = 40
+SECOND_KICK = 66
+END_WAIT = 128
 FIRST_WAIT = 48
-MIN_WAIT = 128
 CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10
 
@@ -350,25 +350,15 @@ def first_trip(corner, per_volt, trip_xin, trip_gate):
     return ok
 
 
-def end_wait(oscillator, settled, start, release):
-    """Cycles for W: twice the model's time from the preload, over the first wait at the code
-    above, down to the release at the settled code, and at least MIN_WAIT."""
-    above = oscillator.evolve(settled + 1, start, FIRST_WAIT * xo.PERIOD)
-    seconds = oscillator.time_to(settled, above, release)
-    if not np.isfinite(seconds) or seconds <= 0:
-        raise xo.MeasurementError(f"the model's envelope at code {settled} does not fall from "
-                                  f"{above * 1e3:.2f} to {release * 1e3:.2f} mV")
-    return max(MIN_WAIT, int(np.ceil(2 * seconds / xo.PERIOD)))
-
-
-def end_game(corner, per_volt, trip_gate, release_gate, settled, wait):
-    """Run 2: one code above the settled code, det high, then just above the release."""
+def end_game(corner, per_volt, trip_gate, release_gate, settled):
+    """Run 2: one code above the settled code with det high, then the step and det falling."""
     vdd = corner.vdd
-    params = {"START_CODE": settled + 1, "W": wait, "FIRST_WAIT": FIRST_WAIT}
-    stages = [("cal_done", (FIRST_WAIT + wait + 60) * xo.PERIOD)]
-    # det rises on the first kick, just above the trip, and the second kick takes the amplitude
-    # down to just above the release before the first sample, as after a step of the search
-    first, second = trip_gate + ABOVE_TRIP, release_gate + ABOVE_RELEASE
+    params = {"START_CODE": settled + 1, "W": END_WAIT, "FIRST_WAIT": FIRST_WAIT}
+    stages = [("cal_done", (FIRST_WAIT + END_WAIT + 60) * xo.PERIOD)]
+    # det rises on the first kick, just above the trip; once the search has stepped, a second
+    # kick takes the amplitude just below where det falls, as the envelope would reach after a
+    # long wait at the settled code
+    first, second = trip_gate + ABOVE_TRIP, release_gate - BELOW_RELEASE
     kick = ((second - first) / per_volt, KICK_START + SECOND_KICK * xo.PERIOD)
     time, wave = run(corner, "end_game", "gatxo_cal_endgame", params, first / per_volt, 0, stages,
                      (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD, second=kick)
@@ -382,11 +372,11 @@ def end_game(corner, per_volt, trip_gate, release_gate, settled, wait):
     t_step = time[stepped[0]]
     print(f"step_ms = {t_step * 1e3:.3f}")
     det_rises = xo.crossings(time, wave["det"], vdd / 2, rising=True)
-    if not len(det_rises) or det_rises[0] > kick[1]:
-        print("end game: det did not rise before the second kick")
+    if not len(det_rises) or det_rises[0] > t_step:
+        print("end game: det did not rise before the step")
         ok = False
-    if np.interp(t_step, time, wave["det"]) < vdd / 2:
-        print("end game: det was not high at the step")
+    if t_step > kick[1] or np.interp(t_step, time, wave["det"]) < vdd / 2:
+        print("end game: det was not high at the step, or the step came after the second kick")
         ok = False
     amplitude = xo.cycle_amplitudes(time, wave["gate"], kick[1] + 2 * xo.PERIOD, 5).mean()
     print(f"gate_after_second_kick_mv = {amplitude * 1e3:.2f}")
@@ -433,8 +423,12 @@ def end_game(corner, per_volt, trip_gate, release_gate, settled, wait):
     if not running:
         print("end game: clk_out was not clean over the 100 cycles after done")
         ok = False
-    amplitude = xo.cycle_amplitudes(time, wave["gate"], start, CLEAN_CYCLES)
-    print(f"gate_after_done_mv = {amplitude.mean() * 1e3:.2f}")
+    change, mean = xo.envelope_change(time, wave["gate"], start, CLEAN_CYCLES)
+    print(f"gate_after_done_mv = {mean * 1e3:.2f}")
+    print(f"gate_change_after_done_uv = {change * 1e6:.1f}")
+    if change > 0:
+        print("end game: the envelope grows again at the settled code")
+        ok = False
 
     total = -xo.average(time, wave["idd"], start, stop)
     logic = xo.average(time, wave["ilogic"], start, stop)
@@ -458,16 +452,13 @@ def main():
 
     ok = first_trip(corner, per_volt, trip_xin, trip_gate)
 
-    search_model, result = model.settled_search(os.environ, trip_gate, release_gate)
-    settled = result.code
+    settled = model.settled_code(os.environ, trip_gate, release_gate)
     print(f"settled_code = {settled}")
     if settled >= 31:
         print("end game: the model's search ends at full code, so there is no code above it")
         ended, current = False, None
     else:
-        wait = end_wait(search_model.oscillator, settled, release_gate + ABOVE_RELEASE, release_gate)
-        print(f"end_wait_cycles = {wait}")
-        ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled, wait)
+        ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled)
     ok = ok and ended
 
     if current is None:

@@ -104,34 +104,6 @@ def test_code_series_reads_the_bits():
     assert list(system.code_series(wave, VDD)) == [19, 20, 0]
 
 
-class Decay:
-    """Envelope falling at a fixed rate per second, growing at the code above."""
-
-    def __init__(self, rate):
-        self.rate = rate
-
-    def evolve(self, code, amplitude, seconds):
-        return amplitude * np.exp((self.rate if code > 19 else -self.rate) * seconds)
-
-    def time_to(self, code, start, target):
-        if code > 19 or target >= start:
-            return np.inf
-        return np.log(start / target) / self.rate
-
-
-def test_end_wait_is_twice_the_model_fall():
-    wait = system.end_wait(Decay(2.0), 19, 0.3105, 0.310)
-    grown = 0.3105 * np.exp(2.0 * system.FIRST_WAIT * xo.PERIOD)
-    expected = 2 * np.log(grown / 0.310) / 2.0 / xo.PERIOD
-    assert wait == int(np.ceil(expected))
-    assert system.end_wait(Decay(50.0), 19, 0.3105, 0.310) == system.MIN_WAIT
-
-
-def test_end_wait_fails_when_the_envelope_does_not_fall():
-    with pytest.raises(xo.MeasurementError, match="does not fall"):
-        system.end_wait(Decay(2.0), 20, 0.3105, 0.310)
-
-
 def run_control(tmp_path, name, rise_a, rise_b):
     import subprocess
     lines = system.control([("a", 3e-3), ("b", 3e-3)], 0.5e-3, 1e-5, 0.9)
