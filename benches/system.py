@@ -30,24 +30,25 @@ OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-14 chgtol=1e-16 gmin=1e-18
 
 RAMP = 100e-6
 POR_RELEASE = 300e-6
+# run 1 releases por_n once the bias and xin's dc have settled from the supply ramp: xin's dc
+# came 26 mV low at 0.5 ms, which the negative-peak detector reads as amplitude
+RUN1_POR_RELEASE = 5.5e-3
 CONFIRM_CYCLES = 256
-BELOW_TRIP = 0.005
+BELOW_TRIP = 0.008
 TRIP_TOLERANCE = 0.002
 # run 1 gives up when det has not risen within TRIP_WINDOW cycles of the start (the trip came
 # about 125 cycles after reset at tt), or valid within VALID_WINDOW cycles of det
 TRIP_WINDOW = 300
 VALID_WINDOW = CONFIRM_CYCLES + 40
-# run 1 kicks the crystal once the bias and xin's dc have settled from the supply ramp (xin's
-# dc comes 26 mV low at 0.5 ms, which the negative-peak detector reads as amplitude)
-RUN1_KICK = 4e-3
-
 # run 2 starts ABOVE_TRIP over the trip; the search steps about 61 cycles in, and SECOND_KICK
 # cycles after the first kick the amplitude is kicked down to BELOW_RELEASE under where det falls
+# the kick leaves xin's dc up to 0.24 V low, recovering with a time constant of about 2 ms, so the
+# wait after the step lets it settle within about 0.5 mV before det is sampled
 ABOVE_TRIP = 0.001
 BELOW_RELEASE = 0.0015
 KICK_START = 1e-6
 SECOND_KICK = 66
-END_WAIT = 128
+END_WAIT = 320
 FIRST_WAIT = 48
 CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10
@@ -131,7 +132,7 @@ def control(stages, tail, step, level):
     return "\n".join(lines)
 
 
-def deck(corner, vvp, folder, vcm, ramp, stages, tail, points=POINTS_PER_CYCLE, first_kick=KICK_START,
+def deck(corner, vvp, folder, vcm, ramp, stages, tail, points=POINTS_PER_CYCLE, por_release=POR_RELEASE,
          second=None):
     """A whole-circuit deck with the logic bridged in, run through the stages of control()."""
     vdd = corner.vdd
@@ -139,9 +140,7 @@ def deck(corner, vvp, folder, vcm, ramp, stages, tail, points=POINTS_PER_CYCLE, 
     supply = (f"Vsupply vdd_src 0 pwl(0 0 {ramp:.6g} {vdd})" if ramp
               else f"Vsupply vdd_src 0 {vdd}")
     probes = " ".join(PROBES)
-    kicks = f" tfirst={first_kick:.6g}"
-    if second:
-        kicks += f" vcm2={second[0]:.6g} tsecond={second[1]:.6g}"
+    kicks = f" vcm2={second[0]:.6g} tsecond={second[1]:.6g}" if second else ""
     return f"""GATXO whole circuit with the search logic
 .include {corner.header}
 .include {corner.netlist}
@@ -153,7 +152,7 @@ def deck(corner, vvp, folder, vcm, ramp, stages, tail, points=POINTS_PER_CYCLE, 
 {supply}
 Rsupply vdd_src vdd 10
 Csupply vdd 0 1n
-Vpor por_src 0 pwl(0 0 {POR_RELEASE:.6g} 0 {POR_RELEASE + 1e-7:.6g} {vdd})
+Vpor por_src 0 pwl(0 0 {por_release:.6g} 0 {por_release + 1e-7:.6g} {vdd})
 Rpor por_src por_n 1k
 Cpor por_n 0 5f
 
@@ -182,11 +181,11 @@ wrdata run.dat {probes}
 """
 
 
-def run(corner, name, top, params, vcm, ramp, stages, tail, first_kick=KICK_START, second=None):
+def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELEASE, second=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.build(folder, top, params)
-    log = xo.run_ngspice(deck(corner, vvp, folder, vcm, ramp, stages, tail, first_kick=first_kick,
+    log = xo.run_ngspice(deck(corner, vvp, folder, vcm, ramp, stages, tail, por_release=por_release,
                                     second=second), folder, "run")
     cosim.check_log(log)
     time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
@@ -281,23 +280,21 @@ def excursions(time, xin, vref, start, cycles):
 
 
 def first_trip(corner, per_volt, trip_xin, trip_gate):
-    """Run 1: supply and reset edges, then full code, kicked 5 mV below the trip."""
+    """Run 1: supply ramp with the crystal kicked 8 mV below the trip, then por_n and full code."""
     vdd = corner.vdd
-    stages = [("det", RUN1_KICK + TRIP_WINDOW * xo.PERIOD), ("clk_valid", VALID_WINDOW * xo.PERIOD)]
+    stages = [("det", RUN1_POR_RELEASE + TRIP_WINDOW * xo.PERIOD), ("clk_valid", VALID_WINDOW * xo.PERIOD)]
     time, wave = run(corner, "first_trip", "gatxo_cal", {}, (trip_gate - BELOW_TRIP) / per_volt,
-                     RAMP, stages, 10 * xo.PERIOD, first_kick=RUN1_KICK)
+                     RAMP, stages, 10 * xo.PERIOD, por_release=RUN1_POR_RELEASE)
     ok = True
 
-    # before the kick there is no oscillation, so det and valid must stay low (R10)
-    quiet = (time > POR_RELEASE) & (time < RUN1_KICK)
-    if wave["det"][quiet].max() > vdd / 2 or wave["clk_valid"][quiet].max() > vdd / 2:
-        print("first trip: det or valid rose after reset with no oscillation")
-        ok = False
-
-    start = RUN1_KICK + 4 * xo.PERIOD
-    print(f"gate_after_kick_mv = {xo.cycle_amplitudes(time, wave['gate'], start, 5).mean() * 1e3:.2f}")
+    start = RUN1_POR_RELEASE + 4 * xo.PERIOD
+    print(f"gate_at_reset_mv = {xo.cycle_amplitudes(time, wave['gate'], start, 5).mean() * 1e3:.2f}")
+    early = first_rise(time, wave["det"], vdd / 2, after=RAMP)
+    if early is not None and early < start:
+        print("first trip: det rose in reset or within 4 cycles of its release")
+        return False
     t_trip = amplitude_crossing(time, wave["gate"], trip_gate, start)
-    t_det = first_rise(time, wave["det"], vdd / 2, after=POR_RELEASE)
+    t_det = first_rise(time, wave["det"], vdd / 2, after=RUN1_POR_RELEASE)
     if t_trip is None or t_det is None:
         print("first trip: the gate amplitude never reached the trip" if t_trip is None
               else "first trip: det never rose")

@@ -37,4 +37,9 @@ XMHE replica buffer hysteresis_source hysteresis_source sg13_hv_pmos w=0.3u l=0.
 Cw_first first vss 2f
 Cw_second second vss 2f
 Cw_buffer buffer vss 2f
+Cw_hysteresis_source hysteresis_source vss 2f
+Cw_hysteresis_stack hysteresis_stack vss 2f
+Cw_tail tail vss 2f
+Cw_tail_switch tail_switch vss 2f
+Cw_mirror mirror vss 2f
 .ends gatxo_comparator

@@ -50,4 +50,9 @@ XMP8 replica det_en vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd
 Cw_hold hold vss 5f
 Cw_replica replica vss 5f
 Cw_enable enable_b vss 5f
+Cw_hold_source hold_source vss 2f
+Cw_replica_source replica_source vss 2f
+Cw_hold_follower hold_follower vss 2f
+Cw_replica_follower replica_follower vss 2f
+Cw_hold_stack hold_stack vss 2f
 .ends gatxo_detector
