@@ -296,12 +296,16 @@ def drive_run(corner, code, amplitude, per_volt, cycles):
     raise xo.MeasurementError(f"the drive run stopped on timestep at every step down to {points} a cycle")
 
 
-def settled_code(corner_env, trip=gm.TRIP_GATE, release=None):
-    """Code the search settles on at the corner, from the model with the given gate trip and release.
+def settled_search(corner_env, trip=gm.TRIP_GATE, release=None):
+    """The search at the corner, from the model with the given gate trip and release.
 
-    Like the logic, a search whose first trip comes after the timeout ends at full code.
+    Like the logic, a search whose first trip comes after the timeout ends at MIN_CODE.
     """
-    return CornerModel(corner_env).search(trip, release=release).code
+    return CornerModel(corner_env).search(trip, release=release)
+
+
+def settled_code(corner_env, trip=gm.TRIP_GATE, release=None):
+    return settled_search(corner_env, trip, release).code
 
 
 def main():

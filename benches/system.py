@@ -159,7 +159,7 @@ Cpor por_n 0 5f
 Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 Xdut vdd 0 xin xout vref iref por_n clk_out det det_en clk_valid cal_done code4 code3 code2 code1 code0
-+ vdd_logic code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in gatxo_chip
++ vdd_logic code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in logic_rst_n gatxo_chip
 Cclk clk_out 0 100f
 Xpins xin xout 0 pins
 Xxtal xin xout xtal_kick vcm={vcm:.6g}{kicks}
@@ -167,7 +167,7 @@ Xxtal xin xout xtal_kick vcm={vcm:.6g}{kicks}
 * search logic
 {cosim.deck_lines(vvp, vdd, run_folder=folder, input_cap=0, prefix="logic_")}
 Vclk_pin clk_out clk 0
-Vrst_pin por_n rst_n 0
+Vrst_pin logic_rst_n rst_n 0
 
 {LOGIC}
 {OPTIONS}
@@ -449,10 +449,11 @@ def main():
 
     ok = first_trip(corner, per_volt, trip_xin, trip_gate)
 
-    settled = model.settled_code(os.environ, trip_gate, release_gate)
+    search = model.settled_search(os.environ, trip_gate, release_gate)
+    settled = search.code
     print(f"settled_code = {settled}")
-    if settled >= 31:
-        print("end game: the model's search ends at full code, so there is no code above it")
+    if search.timed_out:
+        print("end game: the model's search ends on its first-trip timeout, so no step ends it")
         ended, current = False, None
     else:
         ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled)

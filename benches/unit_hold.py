@@ -21,22 +21,26 @@ POR_WIDTH = 20e-6
 RESTART_CHECK = POR_PULSE + POR_WIDTH + 60e-6
 RESTART_STEP = 3.6e-3
 STOP = 3.7e-3
+SHORT_POR_WIDTH = 30e-9
+SHORT_POR_EDGE = 10e-9
+SUPPLY_UP = 0.4
+SHORT_STOP = POR_PULSE + 100e-6
 PRESET_STOP = 400e-6
 EDGE = 20e-9
 POR_EDGE = 100e-9
 EDGE_WINDOW = 1e-6
 LATCHES = ["done", "valid"] + [f"code{bit}" for bit in range(4, -1, -1)]
-RESET = {"done": 0, "valid": 0, "det_en": 1, "header_on": 1, "code": 31}
-IN_RESET = dict(RESET, det_en=0)
+RESET = {"done": 0, "valid": 0, "det_en": 1, "header_on": 1, "logic_rst_n": 1, "code": 31}
+IN_RESET = dict(RESET, det_en=0, logic_rst_n=0)
 PRESETS = {
     "preset_set": {"done": 1, "valid": 1, "code": 0},
     "preset_clear": {"done": 0, "valid": 0, "code": 31},
 }
 SAVED = ["vdd", "por_n", "vdd_logic", "code4", "code3", "code2", "code1", "code0", "clk_valid",
-         "cal_done", "det_en", "tree", "block", "header", "header_device"]
+         "cal_done", "det_en", "tree", "block", "header", "header_device", "logic_rst_n"]
 PROBES = ["v(vdd)", "v(por_n)", "v(logic_supply)", "v(code4)", "v(code3)", "v(code2)", "v(code1)",
           "v(code0)", "v(clk_valid)", "v(cal_done)", "v(det_en)", "v(tree)", "i(vblock)",
-          "i(vheader)", "@n.xdut.xheader.nsg13_lv_pmos[ids]"]
+          "i(vheader)", "@n.xdut.xheader.nsg13_lv_pmos[ids]", "v(logic_rst_n)"]
 
 LOGIC_MODEL = """* search logic stand-in on the switched supply: leakage, supply capacitance, clock tree, output buffers
 .subckt logic_buffer state out supply vss
@@ -55,6 +59,11 @@ Clogic logic_supply 0 2p
 XNtree tree clock 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPtree tree clock logic_supply logic_supply sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ctree tree 0 0.9p
+
+* reset input of the logic
+XNreset reset_load logic_rst_n 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XPreset reset_load logic_rst_n logic_supply logic_supply sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+Cw_logic_rst_n logic_rst_n 0 10f
 """
 
 
@@ -99,6 +108,7 @@ def state_at(time, wave, at):
         "done": level(sample["cal_done"], vdd),
         "det_en": level(sample["det_en"], vdd),
         "header_on": 1 if sample["vdd_logic"] > 0.9 * vdd else 0 if sample["vdd_logic"] < 0.5 * vdd else None,
+        "logic_rst_n": level(sample["logic_rst_n"], vdd),
     }
 
 
@@ -135,11 +145,11 @@ def edge_current(time, current, tree, vdd, start, stop, window=EDGE_WINDOW):
     return max(xo.average(time, current, edge, edge + window) for edge in edges)
 
 
-def deck(corner, logic_states, stop, supply_start=0.0, presets=None):
+def deck(corner, logic_states, stop, supply_start=0.0, presets=None, por_edge=POR_EDGE):
     vdd = corner.vdd
     step = 0.5e-6
     supply = f"pwl(0 {supply_start * vdd:.6g} {RAMP:.6g} {vdd})"
-    por = pwl(logic_states["por_n"], vdd, edge=POR_EDGE)
+    por = pwl(logic_states["por_n"], vdd, edge=por_edge)
     states = "\n".join(
         f"Vstate_{name} {name}_source 0 {pwl(events, vdd)}\nRstate_{name} {name}_source {name}_state 1k\n"
         f"Xbuffer_{name} {name}_state {name}_in logic_supply 0 logic_buffer"
@@ -175,7 +185,7 @@ Rpor por_source por_n 1k
 Cpor por_n 0 5f
 
 Xdut vdd_block 0 vdd_logic por_n code4_in code3_in code2_in code1_in code0_in valid_in done_in
-+ code4 code3 code2 code1 code0 clk_valid cal_done det_en gatxo_hold
++ code4 code3 code2 code1 code0 clk_valid cal_done det_en logic_rst_n gatxo_hold
 Vheader vdd_logic logic_supply 0
 
 {LOGIC_MODEL}
@@ -205,9 +215,9 @@ wrdata run.dat {probes}
 """
 
 
-def run(corner, name, logic_states, stop, supply_start=0.0, presets=None):
+def run(corner, name, logic_states, stop, supply_start=0.0, presets=None, por_edge=POR_EDGE):
     folder = corner.folder / name
-    xo.run_ngspice(deck(corner, logic_states, stop, supply_start, presets), folder, "run")
+    xo.run_ngspice(deck(corner, logic_states, stop, supply_start, presets, por_edge), folder, "run")
     return xo.read_wrdata(folder / "run.dat", SAVED)
 
 
@@ -236,11 +246,11 @@ def sequence(corner):
     search = True
     for index, code in enumerate(SEARCH_CODES):
         at = FIRST_STEP + (index + 1) * STEP - 2e-6
-        expected = {"done": 0, "valid": 1, "det_en": 1, "header_on": 1, "code": code}
+        expected = {"done": 0, "valid": 1, "det_en": 1, "header_on": 1, "logic_rst_n": 1, "code": code}
         search = check(f"search at code {code}", state_at(time, wave, at), expected) and search
     results["search_ok"] = search
 
-    held = {"done": 1, "valid": 1, "det_en": 0, "header_on": 0, "code": settled}
+    held = {"done": 1, "valid": 1, "det_en": 0, "header_on": 0, "logic_rst_n": 0, "code": settled}
     hold = check("held after done", held_state(time, wave, DONE_AT + 20e-6, POR_PULSE),
                  {"done": 1, "valid": 1, "det_en": 0, "code": settled})
     hold = check("after done", state_at(time, wave, HOLD_CHECK), held) and hold
@@ -266,6 +276,57 @@ def sequence(corner):
     return results, header, block, droop, edge
 
 
+def short_por(corner):
+    """A por_n pulse after done, shorter than the logic supply's rise.
+
+    The logic's outputs after the pulse are those of its reset.
+    """
+    codes = [(0, 31), (FIRST_STEP, SEARCH_CODES[-1]), (POR_PULSE, 31)]
+    states = {f"code{bit}": code_events(codes, bit) for bit in range(4, -1, -1)}
+    states["valid"] = [(0, 0), (VALID_AT, 1), (POR_PULSE, 0)]
+    states["done"] = [(0, 0), (DONE_AT, 1), (POR_PULSE, 0)]
+    states["por_n"] = [(0, 0), (POR_RELEASE, 1), (POR_PULSE, 0), (POR_PULSE + SHORT_POR_WIDTH, 1)]
+    time, wave = run(corner, "short_por", states, SHORT_STOP, por_edge=SHORT_POR_EDGE)
+    return logic_release(time, wave, corner.vdd, POR_PULSE, POR_PULSE + SHORT_POR_WIDTH + SHORT_POR_EDGE)
+
+
+def logic_release(time, wave, vdd, pulse_start, pulse_end):
+    """Checks of the logic reset around a short por_n pulse after done, and its figures."""
+    missing = [name for name in ("vdd_logic", "logic_rst_n") if name not in wave]
+    if missing:
+        raise xo.MeasurementError(f"short por_n: {', '.join(missing)} not saved")
+    ok = True
+    if wave["vdd_logic"][np.searchsorted(time, pulse_start)] > 0.2 * vdd:
+        print("short por_n: vdd_logic had not collapsed before the pulse")
+        ok = False
+
+    supply_up = xo.crossings(time, wave["vdd_logic"], SUPPLY_UP * vdd, rising=True)
+    supply_up = supply_up[supply_up > pulse_start]
+    release = xo.crossings(time, wave["logic_rst_n"], vdd / 2, rising=True)
+    release = release[release > pulse_start]
+    if not len(supply_up) or not len(release):
+        print("short por_n: vdd_logic or logic_rst_n never rose after the pulse")
+        return False, None, None
+    supply_up, release = supply_up[0], release[0]
+    if supply_up <= pulse_end:
+        print(f"short por_n: vdd_logic was up {(pulse_end - supply_up) * 1e9:.0f} ns "
+              "before por_n rose, so the pulse is not short")
+        ok = False
+
+    # low through the pulse and the supply's rise
+    window = (time >= pulse_start) & (time <= supply_up)
+    highest = float(np.max(wave["logic_rst_n"][window]))
+    if highest > 0.2 * vdd:
+        print(f"short por_n: logic_rst_n reached {highest:.3f} V before vdd_logic was up")
+        ok = False
+    supply_at_release = float(np.interp(release, time, wave["vdd_logic"]))
+    if supply_at_release < SUPPLY_UP * vdd:
+        print(f"short por_n: logic_rst_n rose with vdd_logic at {supply_at_release:.3f} V")
+        ok = False
+    ok = check("short por_n, after the supply's rise", state_at(time, wave, time[-1]), RESET) and ok
+    return ok, (supply_up - pulse_end), supply_at_release
+
+
 def preset(corner, name, presets):
     """Power-up with the latches woken in a given state and por_n low."""
     states = {f"code{bit}": [(0, 1)] for bit in range(4, -1, -1)}
@@ -287,11 +348,15 @@ def main():
     results, header, block, droop, edge = sequence(corner)
     for name, presets in PRESETS.items():
         results[f"{name}_ok"] = preset(corner, name, presets)
+    results["short_por_ok"], supply_late, supply_at_release = short_por(corner)
 
     print(f"header_off_na = {header * 1e9:.4f}")
     print(f"hold_na = {block * 1e9:.4f}")
     print(f"logic_droop_mv = {droop * 1e3:.1f}")
     print(f"header_edge_ua = {edge * 1e6:.3f}")
+    if supply_late is not None:
+        print(f"short_por_supply_late_ns = {supply_late * 1e9:.1f}")
+        print(f"short_por_release_supply_v = {supply_at_release:.4f}")
     for name, ok in results.items():
         print(f"{name} = {1 if ok else 0}")
     print(f"hold_ok = {1 if all(results.values()) else 0}")

@@ -338,7 +338,7 @@ def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CO
     t_valid = t_trip + (SYNC_CYCLES + CONFIRM_CYCLES) * PERIOD
     if timeout_cycles is not None and t_valid > timeout_cycles * PERIOD:
         timeout = timeout_cycles * PERIOD
-        return SearchResult(t_trip, timeout, timeout, FULL_CODE, True, [])
+        return SearchResult(t_trip, timeout, timeout, min_code, True, [])
     if not np.isfinite(t_trip):
         raise ModelError(f"the envelope never reaches the {trip * 1e3:.0f} mV trip at full code")
 

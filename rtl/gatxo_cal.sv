@@ -34,6 +34,8 @@ module gatxo_cal #(
     state_t                  state;
     logic [COUNT_BITS-1:0]   count;
     logic [CONFIRM_BITS-1:0] confirm_count;
+    logic                    timeout_armed;
+    logic                    timeout;
 
     // reset synchroniser, free-running clock
     always_ff @(posedge clk or negedge rst_n)
@@ -62,11 +64,18 @@ module gatxo_cal #(
 
     assign det_seen = det_sync[1];
 
+    // first-trip timeout
+    // The timeout needs the count at TRIP_TIMEOUT - 2 and then at TRIP_TIMEOUT - 1 on the next
+    // cycle. A runt clock pulse at a carry can load part of the counter and jump it straight to
+    // the terminal value, which then only wraps the count and restarts the wait.
+    assign timeout = timeout_armed && count == TRIP_TIMEOUT - 1;
+
     // search
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             state         <= WAIT_TRIP;
             count         <= '0;
+            timeout_armed <= 1'b0;
             confirm_count <= '0;
             code          <= 5'd31;
             det_en        <= 1'b1;
@@ -74,12 +83,15 @@ module gatxo_cal #(
             done          <= 1'b0;
         end else begin
             case (state)
-                // Only the two counters move here. A runt clock pulse then
-                // loads every other register with its own value.
+                // Only the two counters and the timeout's arming bit move here.
+                // A runt clock pulse then loads every other register with its own value.
                 WAIT_TRIP: begin
-                    count <= count + 1'b1;
+                    count <= (count >= TRIP_TIMEOUT - 1) ? '0 : count + 1'b1;
+                    timeout_armed <= (count == TRIP_TIMEOUT - 2);
 
-                    if (confirm_count != 0)
+                    if (confirm_count >= CONFIRM)
+                        confirm_count <= '0;
+                    else if (confirm_count != 0)
                         confirm_count <= confirm_count + 1'b1;
                     else if (det_seen)
                         confirm_count <= 1;
@@ -95,9 +107,9 @@ module gatxo_cal #(
                             done   <= 1'b1;
                             state  <= FINISHED;
                         end
-                    end else if (confirm_count >= CONFIRM) begin
-                        confirm_count <= '0;
-                    end else if (count >= TRIP_TIMEOUT - 1) begin
+                    end else if (timeout) begin
+                        // end low, to keep the latched current within the supply limit
+                        code   <= 5'(MIN_CODE);
                         valid  <= 1'b1;
                         det_en <= 1'b0;
                         done   <= 1'b1;

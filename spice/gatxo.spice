@@ -21,12 +21,12 @@ Cw_det_en det_en vss 20f
 .ends gatxo
 
 .subckt gatxo_chip vdd vss xin xout vref iref por_n clk_out det det_en clk_valid cal_done code4 code3 code2 code1 code0
-+ vdd_logic code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in
++ vdd_logic code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in logic_rst_n
 
 * analog blocks, and the latches and header that hold the result once the logic is off
 Xanalog vdd vss xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
 Xhold vdd vss vdd_logic por_n code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in
-+ code4 code3 code2 code1 code0 clk_valid cal_done det_en gatxo_hold
++ code4 code3 code2 code1 code0 clk_valid cal_done det_en logic_rst_n gatxo_hold
 
 * estimated wire loads
 Cw_code4 code4 vss 10f

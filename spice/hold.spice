@@ -1,5 +1,5 @@
 .subckt gatxo_hold vdd vss vdd_logic por_n code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in
-+ code4 code3 code2 code1 code0 clk_valid cal_done det_en
++ code4 code3 code2 code1 code0 clk_valid cal_done det_en logic_rst_n
 
 * logic supply header
 * A clock edge of the logic takes about 1 pC, mostly from the decoupling capacitor and the logic's own
@@ -33,6 +33,18 @@ XNdet_en_done det_en done vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.05
 XNdet_en_por det_en por vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPdet_en_por det_en_stack por vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPdet_en_done det_en done det_en_stack vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* logic reset, low while por_n is low or the logic supply is below about half of vdd
+* A por_n pulse shorter than the logic supply's rise after done would otherwise release the
+* logic before its flops have power. The sense inverter's stacked nmos leaks a third as much as one
+* device once vdd_logic has collapsed, and with a minimum pmos it switches at 50 to 52 % of vdd.
+XNsense_top logic_down vdd_logic sense_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNsense_bottom sense_stack vdd_logic vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPsense logic_down vdd_logic vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNrst_por logic_rst_n por vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNrst_down logic_rst_n logic_down vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPrst_por rst_stack por vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPrst_down logic_rst_n logic_down rst_stack vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * valid latch, cleared by por_n
 XNvalid_reset valid_low por_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -120,4 +132,6 @@ Cw_done done vss 20f
 Cw_open open vss 15f
 Cw_det_en det_en vss 5f
 Cw_por por vss 1f
+Cw_logic_down logic_down vss 1f
+Cw_logic_rst_n logic_rst_n vss 5f
 .ends gatxo_hold

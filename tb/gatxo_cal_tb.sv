@@ -258,6 +258,19 @@ module cal_harness #(
         end_case(name);
     endtask
 
+    // trip later than a short valid timeout would allow, as in a normal start-up
+    task automatic case_late_trip(input string name, input int startup, input int earliest_trip);
+        begin_case();
+        model_restart(startup, 0.0);
+        apply_reset(4);
+        watch_search(startup + 4 * CONFIRM + 40 * W + 2000);
+        expect_that(det_rise_cycle - release_cycle > earliest_trip,
+                    $sformatf("det rose %0d cycles after release, expected over %0d",
+                              det_rise_cycle - release_cycle, earliest_trip));
+        check_search(expected_code());
+        end_case(name);
+    endtask
+
     task automatic case_reset_after_done(input string name);
         begin_case();
         expect_that(done === 1'b1, "search not finished before the por_n pulse");
@@ -311,7 +324,10 @@ module cal_harness #(
                     $sformatf("done %0d cycles after release, expected %0d",
                               done_cycle - release_cycle, TRIP_TIMEOUT));
         expect_that(valid_cycle == done_cycle, "valid did not rise with done");
-        expect_that(code === 5'd31 && det_en === 1'b0, "not at full code with det_en low");
+        expect_that(code === 5'(MIN_CODE) && det_en === 1'b0,
+                    $sformatf("ended at code %0d with det_en %b, expected %0d with det_en low",
+                              code, det_en, MIN_CODE));
+        expect_that(step_total == 1, $sformatf("code moved %0d times, expected once", step_total));
         end_case(name);
     endtask
 
@@ -340,7 +356,7 @@ module cal_harness #(
         apply_reset(4);
         repeat (50) tick();
         repeat (16) begin
-            #5000 runt = 1'b1;
+            #20000 runt = 1'b1;
             #20 runt = 1'b0;
             #5000 runt = 1'b1;
             #20 runt = 1'b0;
@@ -439,6 +455,73 @@ module gatxo_cal_tb;
         report(name, short_done === 1'b1 && gated_edges == edges_at_done);
     endtask
 
+    // runt clock pulse at the carry into the count's top bit, with a detector that never trips
+    // With a partial load only the top bit takes the runt edge, so the count jumps to its
+    // terminal value. The runt is a short high pulse in a low phase of the clock.
+    task automatic case_runt_at_carry(input string name, input bit long_wait, input bit partial_load);
+        int timeout;
+        int latest;
+        int waited;
+
+        timeout = long_wait ? 2**15 : 2048;
+        latest = partial_load ? timeout + timeout / 2 : timeout;
+        if (long_wait) begin
+            long_bench.begin_case();
+            long_bench.drive_det(1'b0);
+            long_bench.apply_reset(4);
+            wait (long_dut.count == timeout / 2 - 1);
+            @(negedge long_clk);
+            #5000 long_bench.runt = 1'b1;
+            #20 long_bench.runt = 1'b0;
+            if (partial_load) begin
+                force long_dut.count = 2**15 - 1;
+                #1 release long_dut.count;
+            end
+            long_bench.watch_search(2 * timeout);
+            waited = long_bench.done_cycle - long_bench.release_cycle;
+        end else begin
+            short_bench.begin_case();
+            short_bench.drive_det(1'b0);
+            short_bench.apply_reset(4);
+            wait (short_dut.count == timeout / 2 - 1);
+            @(negedge short_clk);
+            #5000 short_bench.runt = 1'b1;
+            #20 short_bench.runt = 1'b0;
+            if (partial_load) begin
+                force short_dut.count = 2047;
+                #1 release short_dut.count;
+            end
+            short_bench.watch_search(2 * timeout);
+            waited = short_bench.done_cycle - short_bench.release_cycle;
+        end
+
+        if (long_wait) begin
+            long_bench.expect_that(long_bench.done_cycle >= 0, "done never rose");
+            long_bench.expect_that(waited >= timeout - 4 && waited <= latest + 4,
+                                   $sformatf("done %0d cycles after release, expected %0d to %0d",
+                                             waited, timeout - 4, latest + 4));
+            long_bench.expect_that(long_bench.valid_cycle == long_bench.done_cycle,
+                                   "valid did not rise with done");
+            long_bench.expect_that(long_code === 5'(long_dut.MIN_CODE) && long_det_en === 1'b0,
+                                   $sformatf("ended at code %0d, expected %0d", long_code, long_dut.MIN_CODE));
+        end else begin
+            short_bench.expect_that(short_bench.done_cycle >= 0, "done never rose");
+            short_bench.expect_that(waited >= timeout - 4 && waited <= latest + 4,
+                                    $sformatf("done %0d cycles after release, expected %0d to %0d",
+                                              waited, timeout - 4, latest + 4));
+            short_bench.expect_that(short_bench.valid_cycle == short_bench.done_cycle,
+                                    "valid did not rise with done");
+            short_bench.expect_that(short_code === 5'(short_dut.MIN_CODE) && short_det_en === 1'b0,
+                                    $sformatf("ended at code %0d, expected %0d", short_code,
+                                              short_dut.MIN_CODE));
+        end
+        $display("    done %0d cycles after release", waited);
+        if (long_wait)
+            long_bench.end_case(name);
+        else
+            short_bench.end_case(name);
+    endtask
+
     initial begin
         short_bench.case_reset_unknowns("reset_with_unknowns");
         short_bench.case_normal("normal_search", 300);
@@ -448,10 +531,14 @@ module gatxo_cal_tb;
         short_bench.case_stuck_high("stuck_high_detector");
         short_bench.case_never_trips("detector_never_trips");
         short_bench.case_runt_pulses("runt_pulses_while_waiting", 300);
+        case_runt_at_carry("runt_at_carry", 1'b0, 1'b0);
+        case_runt_at_carry("runt_at_carry_partial_load", 1'b0, 1'b1);
         short_bench.running = 1'b0;
 
         long_bench.case_normal("normal_search_w8192", 300);
+        long_bench.case_late_trip("normal_startup_late_trip", 11000, 2**13);
         long_bench.case_never_trips("detector_never_trips_2e15");
+        case_runt_at_carry("runt_at_carry_2e14", 1'b1, 1'b1);
         long_bench.running = 1'b0;
 
         end_bench.case_endgame("endgame_wrapper", END_START);

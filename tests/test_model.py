@@ -136,9 +136,9 @@ def test_search_stops_at_min_code():
 
 def test_search_times_out_when_the_trip_is_never_reached():
     osc = oscillator()
-    result = gm.search(osc, 0.25e-6, trip=0.8)
+    result = gm.search(osc, 0.25e-6, trip=0.8, min_code=16)
     assert result.timed_out
-    assert result.code == 31
+    assert result.code == 16
     assert result.t_valid == pytest.approx(2**15 * gm.PERIOD)
 
 

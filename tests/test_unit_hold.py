@@ -7,11 +7,11 @@ import xo
 VDD = 1.2
 
 
-def waves(code, valid, done, det_en, vdd_logic, points=11):
+def waves(code, valid, done, det_en, vdd_logic, points=11, logic_rst_n=1):
     time = np.linspace(0, 1e-3, points)
     flat = lambda value: np.full(points, float(value))
     wave = {"vdd": flat(VDD), "vdd_logic": flat(vdd_logic), "clk_valid": flat(valid * VDD),
-            "cal_done": flat(done * VDD), "det_en": flat(det_en * VDD)}
+            "cal_done": flat(done * VDD), "det_en": flat(det_en * VDD), "logic_rst_n": flat(logic_rst_n * VDD)}
     for bit in range(5):
         wave[f"code{bit}"] = flat(VDD if code >> bit & 1 else 0.0)
     return time, wave
@@ -46,10 +46,10 @@ def test_level_leaves_the_middle_undefined():
 def test_state_reads_code4_as_the_top_bit():
     time, wave = waves(16, 1, 0, 1, VDD)
     state = unit_hold.state_at(time, wave, 0.5e-3)
-    assert state == {"code": 16, "valid": 1, "done": 0, "det_en": 1, "header_on": 1}
-    time, wave = waves(1, 0, 1, 0, 0.0)
+    assert state == {"code": 16, "valid": 1, "done": 0, "det_en": 1, "header_on": 1, "logic_rst_n": 1}
+    time, wave = waves(1, 0, 1, 0, 0.0, logic_rst_n=0)
     state = unit_hold.state_at(time, wave, 0.5e-3)
-    assert state == {"code": 1, "valid": 0, "done": 1, "det_en": 0, "header_on": 0}
+    assert state == {"code": 1, "valid": 0, "done": 1, "det_en": 0, "header_on": 0, "logic_rst_n": 0}
 
 
 def test_state_with_a_floating_bit_matches_no_code():
@@ -129,3 +129,56 @@ def test_deck_presets_both_nodes_of_every_latch():
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(xo.MeasurementError):
         xo.read_wrdata(tmp_path / "run.dat", unit_hold.SAVED)
+
+
+PULSE_START = 400e-6
+PULSE_END = 400.04e-6
+
+
+def short_por_waves(supply_rise=400.1e-6, release=400.3e-6, collapsed=True):
+    """Logic supply rising over 100 ns from supply_rise, logic_rst_n rising at release."""
+    time, wave = waves(31, 0, 0, 1, VDD, points=100001)
+    wave["vdd_logic"] = np.clip((time - supply_rise) / 100e-9, 0.0, 1.0) * VDD
+    if not collapsed:
+        wave["vdd_logic"][time < supply_rise] = 0.5 * VDD
+    wave["logic_rst_n"] = np.where(time < release, 0.0, VDD)
+    return time, wave
+
+
+def test_logic_release_after_the_supply():
+    time, wave = short_por_waves()
+    ok, late, supply = unit_hold.logic_release(time, wave, VDD, PULSE_START, PULSE_END)
+    assert ok
+    assert late == pytest.approx(100e-9, abs=2e-9)
+    assert supply == pytest.approx(VDD, abs=0.02)
+
+
+def test_logic_release_before_the_supply_fails():
+    time, wave = short_por_waves(release=400.12e-6)
+    ok, late, supply = unit_hold.logic_release(time, wave, VDD, PULSE_START, PULSE_END)
+    assert not ok
+    assert supply == pytest.approx(0.15 * VDD, abs=0.02)
+
+
+def test_logic_release_of_a_long_pulse_fails():
+    time, wave = short_por_waves()
+    ok, late, _ = unit_hold.logic_release(time, wave, VDD, PULSE_START, 400.2e-6)
+    assert not ok
+    assert late == pytest.approx(-60e-9, abs=2e-9)
+
+
+def test_logic_release_with_the_supply_left_up_fails():
+    time, wave = short_por_waves(collapsed=False)
+    assert not unit_hold.logic_release(time, wave, VDD, PULSE_START, PULSE_END)[0]
+
+
+def test_logic_release_without_a_rise_fails():
+    time, wave = short_por_waves(release=2e-3)
+    assert unit_hold.logic_release(time, wave, VDD, PULSE_START, PULSE_END) == (False, None, None)
+
+
+def test_logic_release_without_the_reset_wave_fails():
+    time, wave = short_por_waves()
+    del wave["logic_rst_n"]
+    with pytest.raises(xo.MeasurementError):
+        unit_hold.logic_release(time, wave, VDD, PULSE_START, PULSE_END)
