@@ -32,7 +32,7 @@ def broken_netlist(text):
                         "XM1 xout m1g vss vss sg13_lv_nmos")
 
 
-def deck(corner, netlist, code, nodeset=""):
+def deck(corner, netlist, code, nodeset="", detector=True, analysis="op"):
     return f"""GATXO bias-loop transmission at code {code}
 .include {corner.header}
 .include {netlist}
@@ -45,7 +45,7 @@ Cdd vdd 0 1n
 Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 {preload.code_levels(code, corner.vdd)}
-Xen det_en 0 level v={corner.vdd}
+Xen det_en 0 level v={corner.vdd if detector else 0}
 Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
@@ -56,14 +56,25 @@ C0 xin xout 1.5p
 .options num_threads=1
 .control
 set wr_singlescale
-op
-print all > op.txt
-ac dec 40 {LOWEST_HZ:g} 1meg
-let loop = v(xdut.xcore.gate) / v(xdut.xcore.test)
-wrdata loop.dat real(loop) imag(loop)
+{ANALYSES[analysis]}
 .endc
 .end
 """
+
+
+# the ac analysis solves its own operating point and, from the code above's seed, fell back to a
+# transient one at some codes where the op command converged, so it runs in a second deck seeded
+# with the op's own solution
+# the closed loop's rest state seeds the broken loop's; where Newton, gmin and source stepping
+# fail on it, ngspice falls back to a transient, and 50 ms of that, five times the core's start-up
+# limit, ends at rest where the default 10 us did not
+OPTRAN_S = 50e-3
+ANALYSES = {
+    "rest": f"optran 1 1 1 10u {OPTRAN_S:g} 0\nop\nprint all > op.txt",
+    "op": "op\nprint all > op.txt",
+    "ac": f"ac dec 40 {LOWEST_HZ:g} 1meg\nlet loop = v(xdut.xcore.gate) / v(xdut.xcore.test)\n"
+          "wrdata loop.dat real(loop) imag(loop)",
+}
 
 
 def read_operating_point(path):
@@ -163,15 +174,23 @@ def main():
     netlist = corner.folder / "broken.spice"
     netlist.write_text(broken_netlist(Path(corner.netlist).read_text()))
 
-    # codes in the search's order, each seeded with the rest state of the code above
-    # from a zero start, Newton, gmin and source stepping all failed at code 19 at ss
-    margins, crossings, seed = {}, {}, ""
+    # codes in the search's order, each seeded with the rest state of the code above and then
+    # with its own closed loop's; from a zero start Newton, gmin and source stepping failed at
+    # some codes with the detector on
+    margins, crossings, rest = {}, {}, ""
     for code in range(31, MIN_CODE - 1, -1):
         folder = corner.folder / f"code_{code}"
-        log = xo.run_ngspice(deck(corner, netlist, code, seed), folder, "run")
+        xo.run_ngspice(deck(corner, corner.netlist, code, rest, analysis="rest"), folder / "rest", "rest")
+        closed = read_operating_point(folder / "rest" / "op.txt")
+        rest = nodeset(closed)
+        seed = rest + f"\n.nodeset v(xdut.xcore.m1g)={closed['xdut.xcore.gate']:.9g}"
+        log = xo.run_ngspice(deck(corner, netlist, code, seed), folder, "op")
         values = read_operating_point(folder / "op.txt")
         rest_state(log, values, code)
         seed = nodeset(values)
+        log = xo.run_ngspice(deck(corner, netlist, code, seed, analysis="ac"), folder, "run")
+        if "transient op" in log.lower():
+            raise xo.MeasurementError(f"code {code}: the ac analysis fell back to a transient operating point")
 
         frequency, wave = xo.read_wrdata(folder / "loop.dat", ["real", "imag"])
         margin, crossing = phase_margin(frequency, wave["real"] + 1j * wave["imag"])

@@ -17,9 +17,12 @@ While det is high the comparator lifts the replica by about 6 mV, over twice the
 The first trip is accepted only when det is high at two samples 256 crystal cycles apart, and clk_valid then rises.
 The search steps the code down by one every W = 8192 cycles while det is high, and never below MIN_CODE = 16.
 When det is low at a sample, done rises, det_en falls, the result latches close and the logic's header opens.
-If det has not tripped within 2^15 cycles, clk_valid and cal_done rise at full code.
+If det has not tripped within 2^15 cycles of clk_out, clk_valid and cal_done rise and the search ends at MIN_CODE, so the latched current stays within the supply limit.
+The count starts when the swing first toggles the squarer, about 0.5 s after power-up, so without a trip clk_valid rises about 1.5 s after power-up.
+The timeout is taken only when its terminal count is seen on two consecutive cycles, so a runt clock pulse at a counter carry restarts the wait rather than ending it.
 
 por_n acts on the result latches directly, so a por_n pulse after calibration clears done and valid, closes the header and restarts the search.
+The hold block holds the logic's reset (logic_rst_n) low while por_n is low or while the logic's supply is below about half of vdd, so a por_n pulse of any length after calibration leaves the logic reset until its supply is up (hold bench, 30 ns pulse, schematic).
 det_en is low while por_n is low, which keeps the detector's hold node preset through reset.
 
 Ports

@@ -64,7 +64,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
      - minor
      - At power-up the hold node reads as a large amplitude for a few ms, and squarer edges in that window could raise valid.
      - det is accepted only when it is high at two samples 256 cycles apart, behind a reset synchroniser. det_en is held low while por_n is low, so the hold node stays preset through reset.
-     - logic bench case startup_glitch; system run 1 checks that det does not rise before the amplitude reaches the trip and that valid follows the trip by at least 256 cycles
+     - logic bench case startup_glitch; system run 1 holds por_n until the bias and xin's dc have settled, and checks that det stays low through reset, does not rise before xin's trough reaches the trip and that valid follows det by at least 256 cycles
    * - R11
      - minor
      - A detector stuck high would take the search down to a code that barely sustains oscillation.
@@ -88,7 +88,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R15
      - minor
      - A detector that never trips leaves the search waiting at full code with valid low.
-     - After 2^15 cycles without a trip, valid and done rise at full code.
+     - After 2^15 cycles without a trip, seen on two consecutive cycles, valid and done rise and the search ends at MIN_CODE.
      - logic bench cases detector_never_trips and detector_never_trips_2e15
    * - R16
      - serious
@@ -108,8 +108,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - P3
      - serious
      - A detector that never trips lets the 2^15-cycle timeout latch code 31, which draws about 300 nA, and valid then rises near 1.5 s.
-     - Not built yet. The logic still ends a timed-out search at full code.
-     - not yet covered; on the pending list
+     - The timeout ends the search at MIN_CODE with valid and done high.
+     - logic bench cases detector_never_trips and detector_never_trips_2e15 (code MIN_CODE at the timeout)
    * - R17
      - serious
      - The model's loss deck runs with the detector off, so its growth is about 17% faster than with the detector on, as during start-up.
@@ -143,8 +143,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R23
      - serious
      - Thin-oxide presets leak into the hold charge at ff and 70 C, and a hysteresis below the hold ripple lets det toggle each cycle near the trip, so det first rises below the trip that the trip bench reports.
-     - See the row's entry in the design notes on the detector trip.
-     - system run 1 checks that det does not rise 2 mV or more below the trip
+     - The presets and every switch on the hold and replica nodes are thick-oxide devices, and the comparator adds 1 nA to the replica while det is high, which lifts it by 5.6 to 6.9 mV, about 2.5 times the hold ripple. det now falls 8.6 to 9.9 mV of gate amplitude below the trip, which the model's search and the settled code take into account.
+     - trip bench at every corner (rows trip_window, trip_hysteresis, trip_first_rise, trip_no_toggle); system run 1 checks that det does not rise before xin's trough is within 2 mV of the trip; mismatch samples of the trip are not run yet
    * - R24
      - minor
      - Switching a DAC group on draws its gate charge from pbias and stretches one clk_out period after valid has risen.
@@ -183,8 +183,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R31
      - serious
      - A valid timeout counted from the squarer's first toggles expires before a normal trip, and a runt at a counter carry can jump the count.
-     - Not built yet.
-     - not yet covered
+     - valid rises only from the confirmed trip or from the 2^15 timeout, whose terminal count must be seen on two consecutive cycles; a count that jumps to the terminal value restarts the wait.
+     - logic bench cases normal_startup_late_trip, runt_at_carry, runt_at_carry_partial_load and runt_at_carry_2e14
    * - R32
      - serious
      - With the first M1 the full-code Rneg at ss with wcs load capacitors gives a start-up time past 1 s.
@@ -208,8 +208,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R36
      - minor
      - A por_n pulse shorter than the logic supply's rise releases the logic's reset before its supply is up.
-     - Not built yet.
-     - not yet covered
+     - The hold block drives logic_rst_n, low while por_n is low or while the logic's supply is below about half of vdd.
+     - hold bench case short_por_ok (30 ns por_n pulse after done), row hold_short_por at every corner
    * - R37
      - serious
      - At ff and 70 C the 1 um M1 reaches a class-C gate dc of 0 V at 296 mV with 190 nA, below the trip.

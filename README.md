@@ -79,7 +79,7 @@ The logic draws nothing in the whole-circuit bench while it is co-simulated; aft
 | comparator | spice/comparator.spice | continuous-time comparator, hold against replica |
 | ladder | spice/ladder.spice | rhigh string from vref with its enable switch |
 | squarer | spice/squarer.spice | comparator of xin against vref with hysteresis, current-starved first inverter, output driver |
-| hold | spice/hold.spice | header of the logic's supply, latches for code, valid and done, detector enable, all cleared by por_n |
+| hold | spice/hold.spice | header of the logic's supply, latches for code, valid and done, detector enable, all cleared by por_n, and the logic's reset held until its supply is up |
 | search logic | rtl/gatxo_cal.sv | reset synchroniser, det synchroniser, wait counter, state machine, clock gate |
 | top | spice/gatxo.spice | gatxo (the analog blocks) and gatxo_chip (with the hold block); the logic joins in the benches by co-simulation |
 
@@ -98,6 +98,7 @@ The logic draws nothing in the whole-circuit bench while it is co-simulated; aft
 | det | output | comparator output to the search logic |
 | vdd_logic | output | switched supply of the search logic |
 | code_in4 to code_in0, valid_in, done_in | input | the search logic's outputs |
+| logic_rst_n | output | reset of the search logic, low while por_n is low or the logic's supply is below about half of vdd |
 
 The ports are those of gatxo_chip. The search logic has the ports clk, rst_n and det in, and code[4:0], det_en, valid and done out.
 Its parameters are W (crystal cycles between steps, 8192) and MIN_CODE (16).
