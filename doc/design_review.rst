@@ -154,7 +154,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
      - serious
      - The bias-loop bench ran with the detector off and at rest, and its phase check at 1 Hz rejected any integrating loop.
      - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing. The code step at the trip amplitude is not built yet.
-     - biasloop bench at every corner; the code step is not yet covered
+     - biasloop bench at every corner (no operating point at some codes at tt and ss_1p08v_0c with the thick-oxide detector, on the pending list); the code step is not yet covered
    * - R26
      - serious
      - The whole-circuit run stalled where the squarer's first stage leaves its rail, and runs that passed by looser settings let a result latch jump to a second solution of a short trapezoidal step.

@@ -60,3 +60,13 @@ This is the state from which the circuit reaches each code in operation, and one
 The circuit is unchanged.
 Every run fails if ngspice reports a transient operating point, or if more than 1 mV lies across the break inductor.
 Where both methods converged, the seeded runs give the same margins to 0.01 deg (codes 16 to 18 at ss_1p08v_0c).
+
+With the thick-oxide detector
+-----------------------------
+
+The detector's switches and presets became thick-oxide pmos devices with their wells on their sources, and the bias-loop bench runs with the detector enabled.
+ngspice then found no DC operating point at full code at tt from a zero start, and with the seed from the code above it failed again at code 27 at tt and code 22 at ss_1p08v_0c.
+At one of these codes the op command converged while the ac analysis, which solves its own operating point, fell back to a transient one, so the ac now runs in a deck of its own seeded with the op's solution.
+A 1e13 ohm shunt on every node let Newton reach code 27 at tt but not full code.
+Each code is now seeded with the rest state of the closed loop at that code, found with a 50 ms transient fallback, before the broken loop's operating point is solved without it.
+That passes every code at ff_1p32v_70c (worst 53.1 deg at code 16), but the closed loop's own transient stalled at code 29 at tt and ss_1p08v_0c, so the row stands open there.
