@@ -1,9 +1,10 @@
 """Whole-circuit runs with the search logic co-simulated in Icarus.
 
-Run 1 starts from the supply and por_n edges at full code with the crystal preloaded just
-below the detector's trip, and goes to the trip, valid and the first step. Run 2 starts one
-code above the settled code, preloaded just above the trip, and goes to det falling, done,
-det_en low and 100 more clean cycles, over which the supply current is averaged. The logic's
+Run 1 starts from the supply ramp with the crystal preloaded 8 mV below the detector's trip,
+releases por_n once the bias has settled, and goes to the trip, valid and the first step. Run 2
+starts one code above the settled code, kicked just above the trip, steps to the settled code,
+is kicked below the level where det falls, and goes to det falling, done, det_en low and 100
+more clean cycles, over which the supply current is averaged. The logic's
 outputs reach the result latches through buffers on the logic's own switched supply, so they
 collapse when the header opens, as on silicon.
 """
