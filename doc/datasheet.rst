@@ -54,12 +54,15 @@ Characteristics
 
 The measured figures, with their corners, sources and the run that made them, are listed under Results in the README.
 After calibration the DAC draws most of the current, about 8.5 nA a code step at tt (dac bench); the squarer draws 13 nA at tt (duty bench), and the detector, comparator and ladder are off.
-The design values of the other legs are 8 nA for the iref diode, 2 nA for the nbias leg and five 2 nA sinks in the level shift; the whole-circuit figure after calibration is not measured yet.
+The design values of the other legs are 8 nA for the iref diode, 2 nA for the nbias leg and five 2 nA sinks in the level shift.
+The whole circuit draws 190.8 nA after calibration at code 18 at tt (system bench, schematic), of which 6 pA is the off current of the logic's header.
+A search step disturbs clk_out: the step from code 31 to 30 changed one period by 5.7 ns at tt (system bench, schematic).
 
 Limitations
 -----------
 
 The circuit is judged on the schematic; no layout has been drawn or extracted.
 The follower level shift stacks three threshold voltages, so the drain level at the first trip spreads by about 0.38 V over the corners.
-At ss_1p08v_0c the DAC units leave saturation at the small-signal operating point, and at ff_1p32v_70c the full-code amplitude stays below the trip, so the search is not shown to work there.
+At ss_1p08v_0c the DAC units leave saturation at the small-signal operating point, and at ff_1p32v_70c the full-code amplitude stays below the trip, so the model's first trip comes after the 2^15-cycle timeout at both corners and the search ends at MIN_CODE there.
+The bias-loop margin is shown at ff_1p32v_70c only, because ngspice finds no DC operating point at some codes at tt and ss_1p08v_0c with the detector enabled.
 The period jitter figure is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient runs.

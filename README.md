@@ -39,33 +39,42 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the sign-off run of commit 09c989d (`signoff run signoff/gatxo.toml` inside `.ci/run` on a clean clone), except where the model is named.
+Every figure below comes from the schematic (no layout is drawn yet), from the sign-off run of commit 5a716f5 (`signoff run signoff/gatxo.toml` inside `.ci/run` on a clean clone), except where the model is named.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c).
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | negative resistance at full code | >= 250 kOhm | 334 | 278 | 317 | schematic |
-| growth over 100 cycles from 250 mV | >= 1 uV | 947 | 1983 | 2271 | schematic |
-| decay over 100 cycles from 400 mV | >= 1 uV | 1344 | -1768 (miss) | 848 | schematic |
-| fundamental over dc at 300 mV | >= 1.5 | 1.78 | 1.78 | 1.46 (miss) | schematic |
+| settled code (model's search, transistor trip and release) | | 18 | 16 (timeout) | 16 (timeout) | model |
+| growth over 100 cycles from 250 mV | >= 1 uV | 825 | 267 | 4.0 | schematic |
+| decay over 100 cycles from 400 mV | >= 1 uV | 2321 | 921 | 2743 | schematic |
+| fundamental over dc at 300 mV | >= 1.5 | 1.68 | 1.82 | 1.38 (miss) | schematic |
 | duty cycle into 100 fF | 40 to 60 % | 47.1 | 46.4 | 48.1 | schematic |
 | squarer's own current | (about 20 nA budgeted) | 13.3 | 10.3 | 32.0 | schematic |
 | smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.16 | | | schematic |
-| bias-loop margin, worst of codes 16 to 31 | >= 45 deg | 54.6 | not measured | 53.1 | schematic |
+| bias-loop margin, worst of codes 16 to 31, detector on | >= 45 deg | no figure (see below) | no figure | 53.1 | schematic |
 | core start-up after the supply ramp | <= 10 ms | 4.6 | 6.4 | 3.1 | schematic |
+| detector trip as gate amplitude | 300 to 330 mV | 318.9 | 319.8 | 318.4 | schematic |
+| det falls below the trip (hysteresis over hold ripple) | (ratio >= 2) | 8.95 mV (2.46) | 8.59 mV (2.49) | 9.94 mV (2.52) | schematic |
 | clock valid from thermal noise | <= 1 s | 0.95 | 1.09 (miss) | 1.02 (miss) | model |
 | calibration done from thermal noise | <= 6 s | 3.95 | 4.09 | 2.02 | model |
-| model against transistors, core I1 | <= 10 % | 2.2 | 1.3 | 8.0 | model and schematic |
-| period jitter (stretch) | <= 5 ns | 6.6 | 6.2 | 9.7 | estimate from .noise |
-| supply current after calibration | <= 200 nA | no figure (see below) | | | schematic |
-| whole-circuit function | 1 | no figure (see below) | 0 | 0 | schematic |
+| model against transistors, core I1 | <= 10 % | 2.2 | 1.4 | 1.8 | model and schematic |
+| period jitter (stretch) | <= 5 ns | 202 (suspect, see below) | 6.2 | 9.7 | estimate from .noise |
+| supply current after calibration | <= 200 nA | 190.8 (analog 190.8, logic header 0.006) | | | schematic |
+| whole-circuit function | 1 | 1 | 0 (miss) | 0 (miss) | schematic |
+| hold bench cases (7) | all 1 | all 1 | all 1 | all 1 | schematic |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | Icarus |
 | routing violations, derate | 0, >= 5 % | 0, 5 | | | OpenROAD flow |
 | setup and hold slack, slow and fast | >= 0 ns | 15257 / 0.30, 15257 / 0.10 | | | OpenROAD flow |
 
-The whole-circuit run at tt does not complete yet: with the result latches in place, ngspice's time step stalls at 0.18 ms, during power-up while the logic's outputs are still unknown, so the function and the supply current have no figure at tt.
-At ff a result latch jumped to its other state in mid-run, which the solver, not the circuit, is suspected of (see the design notes).
-At ss and ff the model's search reaches its first trip after the 2^15-cycle timeout, so it ends at full code; that is why the decay, the fundamental-to-dc ratio and the function miss there.
+The whole-circuit bench runs at 512 points a cycle and fails a run in which a result latch changes state against its input.
+At tt, run 1 held por_n for 5.5 ms after the supply ramp, det rose when xin's trough reached the trip (324.2 mV of trough against 323.8 mV, at 317.8 mV of gate amplitude), valid followed 258.5 cycles later, the code stepped from 31 to 30, and that step changed one clk_out period by 5.7 ns.
+The drain sat at 0.52 V at the trip, with its trough at 0.08 V and its crest at 0.87 V.
+Run 2 stepped from code 19 to the settled code 18 with det high, det fell 85 cycles after the step, done rose at code 18, the logic's supply collapsed, and clk_out ran 100 clean cycles, over which the supply current was averaged.
+At ss and ff the gate amplitude did not reach the trip within run 1's 300 cycles (314 and 313 mV after reset).
+At ss and ff the model's search reaches its first trip after the 2^15-cycle timeout, so the search ends at MIN_CODE 16; that is why the fundamental-to-dc ratio and the function miss there, and why the settle rows there are taken at code 16.
+The bias-loop bench finds no DC operating point at some codes at tt and ss with the detector's thick-oxide switches in place, so it gives no margin there (see the design notes).
+The jitter figure at tt rose from 6.6 ns to 202 ns with the detector change, with 16.6 mV of noise at xin, which points to a wrong operating point of the noise run rather than to the circuit; it is a stretch row and gates nothing, and it has not been looked into yet.
 The misses stand on the pending list with their reasons, and the design notes in doc/notes record what was tried.
 The logic draws nothing in the whole-circuit bench while it is co-simulated; after calibration its share is the off current of its header, simulated on transistors, because the logic itself is switched off.
 
