@@ -2,7 +2,7 @@ CONFIG := signoff/gatxo.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all system tt test pytest signoff corners clean
+.PHONY: all system tt test pytest signoff crossings clean
 
 # the whole circuit with its search logic, at the typical corner
 all: system
@@ -12,7 +12,7 @@ system:
 
 # every bench at one corner
 tt:
-	for bench in negres settle trip duty dac system biasloop powerup model jitter; do \
+	for bench in negres settle trip squarer duty dac hold system biasloop powerup model jitter; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
@@ -27,6 +27,18 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings
+CROSSING_CORNERS := ff_1p08v_70c ss_1p08v_70c ss_bcs_1p08v_0c ff_wcs_1p32v_70c
+CROSSING_BENCHES := negres dac trip squarer hold powerup biasloop
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		echo "$$bench $$corner"; \
+	done; done | xargs -P 4 -L 1 sh -c 'signoff sim records/crossings.toml $$0 --corner $$1 --samples 0 \
+		--out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"' \
+		| sort > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
 
 clean:
 	rm -rf build

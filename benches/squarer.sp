@@ -1,26 +1,18 @@
-gatxo squarer unit bench
-
-* corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param supply=1.2
-.temp 25
-
-.include ../spice/squarer.spice
+GATXO squarer on a sine at three amplitudes and on a slow sine for its trip points
+.include $ROOT/benches/parts.spice
 
 .param amplitude=0.3
 .param frequency=32768
-.options method=trap trtol=1
+.options method=trap trtol=1 num_threads=1
 
-* supplies, the squarer's own through 1 ohm
-Vsupply supply_source 0 {supply}
-Rsupply supply_source vdd 1
-Vbias_supply vdd_bias 0 {supply}
+* bench supply through its wiring and decoupling, the bias diodes on their own
+Vsupply supply_source 0 {vdd}
+Rsupply supply_source vdd 10
+Csupply vdd 0 1n
+Vbias_supply vdd_bias 0 {vdd}
 
 * crystal pin, sine through 10 kohm into 13 pF
-Vxin xin_source 0 sin(0.6 {amplitude} {frequency})
+Vxin xin_source 0 sin({vref} {amplitude} {frequency})
 Rxin xin_source xin 10k
 XCx1 xin 0 cap_cmim w=46.5u l=46.5u
 XCx2 xin 0 cap_cmim w=46.5u l=46.5u
@@ -28,14 +20,12 @@ XCx3 xin 0 cap_cmim w=46.5u l=46.5u
 XCx4 xin 0 cap_cmim w=46.5u l=46.5u
 
 * reference through 10 kohm
-Vref vref_source 0 0.6
+Vref vref_source 0 {vref}
 Rref vref_source vref 10k
 Cref vref 0 2f
 
-* pbias from 8 nA into four diodes
-Ibias pbias 0 8n
-Rbias pbias 0 10g
-Cbias pbias 0 5f
+* pbias from the system's sink into four diodes
+Xiref pbias 0 isink i={iref}
 XMD1 pbias pbias vdd_bias vdd_bias sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD2 pbias pbias vdd_bias vdd_bias sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD3 pbias pbias vdd_bias vdd_bias sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -52,7 +42,7 @@ Cload clk_out 0 100f
 
 .control
 set num_threads=1
-save v(xin) v(vref) v(clk_out) v(xdut.compare) v(supply_source) i(Vsupply)
+save v(xin) v(vref) v(clk_out) v(xdut.compare) v(supply_source) v(vref_source) i(Vsupply)
 let period = 1/32768
 let settle = 5*period
 let cycles = 12
@@ -60,8 +50,9 @@ let tstop = (5 + cycles + 0.8)*period
 let tmax = period/400
 
 * duty, current and vref disturbance at each amplitude
-foreach amplitude 0.1 0.3 0.42
-  alterparam amplitude=$amplitude
+foreach level 100 300 420
+  let amplitude = $level / 1000
+  alterparam amplitude=$&amplitude
   reset
   tran 10n $&tstop 0 $&tmax
   let vhalf = 0.5*v(supply_source)[0]
@@ -97,8 +88,13 @@ foreach amplitude 0.1 0.3 0.42
   let amplitude_mv = 500*(xin_high - xin_low)
   let idd_na = -1e9*idd
   let vref_pp_mv = 1e3*(vref_high - vref_low)
-  echo amplitude = $amplitude
-  print amplitude_mv duty_pct duty_min duty_max period_us idd_na vref_pp_mv
+  echo "amplitude_mv_$level = $&amplitude_mv"
+  echo "duty_pct_$level = $&duty_pct"
+  echo "duty_min_pct_$level = $&duty_min"
+  echo "duty_max_pct_$level = $&duty_max"
+  echo "period_us_$level = $&period_us"
+  echo "idd_na_$level = $&idd_na"
+  echo "vref_pp_mv_$level = $&vref_pp_mv"
 end
 
 * trip points with a slow 30 mV sine
@@ -110,8 +106,8 @@ tran 1u 25m 0 1u
 let vhalf = 0.5*v(supply_source)[0]
 meas tran trip_rise find v(xin) when v(xdut.compare)=$&vhalf rise=2
 meas tran trip_fall find v(xin) when v(xdut.compare)=$&vhalf fall=2
-let trip_rise_mv = 1e3*(trip_rise - 0.6)
-let trip_fall_mv = 1e3*(trip_fall - 0.6)
+let trip_rise_mv = 1e3*(trip_rise - v(vref_source)[0])
+let trip_fall_mv = 1e3*(trip_fall - v(vref_source)[0])
 let hysteresis_mv = trip_rise_mv - trip_fall_mv
 print trip_rise_mv trip_fall_mv hysteresis_mv
 .endc
