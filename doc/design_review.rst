@@ -163,8 +163,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R27
      - minor
      - The squarer's unit bench aborted on an undecoupled supply and still printed figures from the short run.
-     - Not fixed yet.
-     - not yet covered
+     - The squarer bench feeds the block through 10 Ohm and 1 nF and runs under signoff, which voids a run on any ngspice error or failed measure, so a run that stops short prints no figure.
+     - squarer bench at every corner, rows squarer_duty_100mv, squarer_duty_300mv, squarer_duty_420mv, squarer_hysteresis and squarer_current
    * - R28
      - serious
      - No row used the hold bench, so signoff run skipped it.
