@@ -2,7 +2,7 @@ CONFIG := signoff/gatxo.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all system tt test pytest signoff crossings clean
+.PHONY: all system tt test pytest signoff layout snapshots crossings trip-mismatch clean
 
 # the whole circuit with its search logic, at the typical corner
 all: system
@@ -18,10 +18,21 @@ tt:
 
 test: pytest signoff
 
+# drawn cells; the kit's PCells share temporary files in TMPDIR, so the scripts run one at a time
+LAYOUTS := gatxo_dac gatxo_core
+
+layout:
+	@for cell in $(LAYOUTS); do \
+		python3 layout/$$cell.py || exit 1; \
+	done
+
+snapshots: layout
+	python3 layout/snapshot.py $(LAYOUTS)
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
@@ -39,6 +50,12 @@ crossings:
 		--out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"' \
 		| sort > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
+
+# the trip over 20 mismatch samples at tt, outside CI; results in build/trip-mismatch
+trip-mismatch:
+	@mkdir -p build
+	signoff sim records/trip_mismatch.toml trip --corner tt -j 4 --out build/trip-mismatch \
+		2>&1 | tee build/trip-mismatch.log
 
 clean:
 	rm -rf build

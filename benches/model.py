@@ -88,7 +88,7 @@ while k >= 1
   alterparam b0 = $&bit0
   reset
   op
-  let ids_now = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+  let ids_now = {preload.m1_probe(netlist)}
   let gate_now = v(xdut.xcore.gate)
   let drain_now = v(xout)
   echo "operating_point $&k $&ids_now $&gate_now $&drain_now"
@@ -103,14 +103,13 @@ print coupling c_load
 """
 
 
-M1 = "XM1 xout gate vss vss sg13_lv_nmos"
 
 
 LOSS_DROPS = [0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4]
 LOSS_LOWEST_DRAIN = 0.2
 
 
-def loss_deck(header, netlist, vdd):
+def loss_deck(header, netlist, vdd, m1_current):
     """Loss, drain, gate node and DAC current at full code with M1's gate held at a DC level.
 
     A large inductor and capacitor keep M1 biased but give it no signal, so
@@ -148,7 +147,7 @@ foreach drop {drops}
   reset
   op
   let drain_now = v(xout)
-  let ids_now = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+  let ids_now = {m1_current}
   let gate_now = v(xdut.xcore.gate)
   echo "core_drain $drop $&drain_now $&ids_now $&gate_now"
   ac lin 1 32768 32768
@@ -160,11 +159,13 @@ end
 """
 
 
-def held_gate_netlist(text):
-    if text.count(M1) != 1:
+def held_gate_netlist(text, name="xm1"):
+    """The netlist with M1, by its name there, fed from its gate node through a held drop."""
+    line = re.compile(rf"^{re.escape(name)} xout gate vss vss sg13_lv_nmos\b", re.I | re.M)
+    if len(line.findall(text)) != 1:
         raise xo.MeasurementError("M1 of gatxo_core not found once in the netlist")
-    return text.replace(M1, "Lhold gate m1h 1e12\nVdrop m1g m1h dc {drop}\nChold m1g vss 1\n"
-                        "XM1 xout m1g vss vss sg13_lv_nmos")
+    return line.sub("Lhold gate m1h 1e12\nVdrop m1g m1h dc {drop}\nChold m1g vss 1\n"
+                    f"{name} xout m1g vss vss sg13_lv_nmos", text)
 
 
 def parse_loss(log):
@@ -236,8 +237,10 @@ class CornerModel:
 
         netlist = self.folder / "loss" / "cells.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(held_gate_netlist(Path(self.netlist).read_text()))
-        log = xo.run_ngspice(loss_deck(self.header, netlist, self.vdd), self.folder / "loss", "run")
+        m1, _ = xo.device_name(self.netlist, preload.CORE, "gatxo_core", "XM1")
+        netlist.write_text(held_gate_netlist(Path(self.netlist).read_text(), m1))
+        m1_current = preload.m1_probe(self.netlist)
+        log = xo.run_ngspice(loss_deck(self.header, netlist, self.vdd, m1_current), self.folder / "loss", "run")
         drain, full_code, gate, measured = parse_loss(log)
         self.loss_drain = drain
         self.full_code = full_code

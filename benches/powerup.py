@@ -14,13 +14,22 @@ STOP = 30e-3
 STEP = 1e-6
 TOLERANCE = 10e-3
 SAVED = ["xout", "gate", "shift", "xin", "follower", "shifter", "m1"]
-PROBES = ["v(xout)", "v(xdut.xcore.gate)", "v(xdut.xcore.lsout)", "v(xin)",
-          "@n.xdut.xcore.xf1.nsg13_lv_nmos[ids]", "@n.xdut.xcore.xf2.nsg13_lv_nmos[ids]",
-          "@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"]
+
+
+def device_currents(corner):
+    """Probes of the followers' and M1's drain currents."""
+    return [xo.device_probe(corner.netlist, preload.CORE, "gatxo_core", "XF1", "xdut.xcore"),
+            xo.device_probe(corner.netlist, preload.CORE, "gatxo_core", "XF2", "xdut.xcore"),
+            preload.m1_probe(corner.netlist)]
+
+
+def saved_probes(corner):
+    return ["v(xout)", "v(xdut.xcore.gate)", "v(xdut.xcore.lsout)", "v(xin)"] + \
+        device_currents(corner)
 
 
 def deck(corner):
-    probes = " ".join(PROBES)
+    probes = " ".join(saved_probes(corner))
     code = "\n".join(f"Rcode{bit} vdd code{bit} 1k" for bit in range(5))
     return f"""GATXO power-up at full code
 .include {corner.header}

@@ -15,8 +15,16 @@ RETRY_POINTS = (POINTS_PER_CYCLE, 290, 330)
 # nA currents need a tighter abstol, and the default one stalls the step at logic edges
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-18 num_threads=1"
 SAVED = ["xin", "xout", "gate", "shift", "m1"]
-PROBES = ["v(xin)", "v(xout)", "v(xdut.xcore.gate)", "v(xdut.xcore.lsout)",
-          "@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"]
+CORE = ROOT / "spice" / "core.spice"
+
+
+def m1_probe(netlist, path="xdut.xcore"):
+    """Drain current of M1, by its name in the schematic or its terminals in an extraction."""
+    return xo.device_probe(netlist, CORE, "gatxo_core", "XM1", path)
+
+
+def probes(corner):
+    return ["v(xin)", "v(xout)", "v(xdut.xcore.gate)", "v(xdut.xcore.lsout)", m1_probe(corner.netlist)]
 
 
 class Corner:
@@ -40,7 +48,7 @@ def code_levels(code, vdd):
 def deck(corner, code, vcm, cycles, det_en=0, points=POINTS_PER_CYCLE):
     step = xo.PERIOD / points
     stop = (cycles + 0.5) * xo.PERIOD
-    probes = " ".join(PROBES)
+    saved = " ".join(probes(corner))
     return f"""GATXO preloaded run at code {code}
 .include {corner.header}
 .include {corner.netlist}
@@ -61,11 +69,11 @@ Xpins xin xout 0 pins
 Xxtal xin xout xtal_kick vcm={vcm:.6g}
 
 {OPTIONS}
-.save {probes}
+.save {saved}
 .control
 set wr_singlescale
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
-wrdata run.dat {probes}
+wrdata run.dat {saved}
 .endc
 .end
 """

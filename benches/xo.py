@@ -197,3 +197,61 @@ def measured(log, name):
     if found is None:
         raise MeasurementError(f"{name}: not in the log")
     return found
+
+
+def _subckt_instances(text, cell):
+    """Instance lines of one subcircuit, continuations joined, as (name, words)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    inside, found, instances = False, False, []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside, found = True, True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("x"):
+            instances.append((words[0].lower(), [word.lower() for word in words[1:] if "=" not in word]))
+    if not found:
+        raise MeasurementError(f"no subcircuit {cell}")
+    return instances
+
+
+def device_name(netlist, schematic, cell, instance):
+    """Name and model of a kit MOS of a schematic, in a netlist that may be the cell's extraction.
+
+    An extraction renames its devices and may swap drain and source, so the device is found
+    there by its terminals and its model, which must match exactly one device. The kit's PSP
+    model gives ids in the channel's own direction, so a swap leaves its sign alone.
+    """
+    def read(file):
+        file = Path(file)
+        if not file.is_file():
+            raise MeasurementError(f"{file}: no netlist")
+        return file.read_text()
+
+    wanted = dict(_subckt_instances(read(schematic), cell)).get(instance.lower())
+    if wanted is None or len(wanted) < 5:
+        raise MeasurementError(f"no MOS {instance} in {cell} of {schematic}")
+    (drain, gate, source, bulk), model = wanted[:4], wanted[4]
+    simulated = _subckt_instances(read(netlist), cell)
+    found = [name for name, words in simulated if name == instance.lower()]
+    if not found:
+        found = [name for name, words in simulated
+                 if words[:5] in ([drain, gate, source, bulk, model], [source, gate, drain, bulk, model])]
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} devices of {cell} in {netlist} match {instance} "
+                               f"({drain} {gate} {source} {bulk} {model})")
+    return found[0], model
+
+
+def device_probe(netlist, schematic, cell, instance, path, quantity="ids"):
+    """ngspice probe of a kit MOS of a schematic, found as device_name finds it."""
+    name, model = device_name(netlist, schematic, cell, instance)
+    return f"@n.{path}.{name}.n{model}[{quantity}]"

@@ -8,7 +8,7 @@ class FakeCorner:
     def __init__(self, folder):
         self.folder = folder
         self.header = "header.spice"
-        self.netlist = "cells.spice"
+        self.netlist = str(preload.CORE)
         self.vdd = 1.2
 
 

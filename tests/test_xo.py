@@ -138,3 +138,62 @@ def test_stalled_step_is_reported(monkeypatch, tmp_path):
     monkeypatch.setattr(xo.subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(xo.MeasurementError, match="Timestep too small"):
         xo.run_ngspice("title\n.end\n", tmp_path, "run")
+
+
+SCHEMATIC = """.subckt cell a b vss
+* core device
+XM1 a g vss vss sg13_lv_nmos w=1u l=4u
+XM2 b g vss vss sg13_lv_nmos w=1u
++ l=4u
+.ends cell
+"""
+
+EXTRACTED = """.subckt cell a b vss
+X0 b g vss vss sg13_lv_nmos ad=0.34p w=1u l=4u
+X7 a g vss vss sg13_lv_nmos
++ ad=0.34p w=1u l=4u
+C1 a vss 1f
+.ends
+"""
+
+
+def test_device_probe_keeps_a_schematic_name(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    assert xo.device_probe(schematic, schematic, "cell", "XM1", "xdut.x1") == \
+        "@n.xdut.x1.xm1.nsg13_lv_nmos[ids]"
+
+
+def test_device_probe_finds_an_extracted_device_by_its_terminals(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED)
+    assert xo.device_probe(extracted, schematic, "cell", "xm1", "xdut.x1") == \
+        "@n.xdut.x1.x7.nsg13_lv_nmos[ids]"
+    assert xo.device_probe(extracted, schematic, "cell", "xm2", "xdut.x1", "gm") == \
+        "@n.xdut.x1.x0.nsg13_lv_nmos[gm]"
+
+
+def test_device_probe_finds_a_device_with_drain_and_source_swapped(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED.replace("X7 a g vss vss", "X7 vss g a vss"))
+    assert xo.device_probe(extracted, schematic, "cell", "xm1", "xdut.x1") == \
+        "@n.xdut.x1.x7.nsg13_lv_nmos[ids]"
+
+
+def test_device_probe_refuses_an_ambiguous_or_missing_device(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text(SCHEMATIC)
+    twice = tmp_path / "twice.spice"
+    twice.write_text(EXTRACTED.replace("X0 b g", "X0 a g"))
+    with pytest.raises(xo.MeasurementError):
+        xo.device_probe(twice, schematic, "cell", "xm1", "xdut.x1")
+    with pytest.raises(xo.MeasurementError):
+        xo.device_probe(schematic, schematic, "cell", "xm9", "xdut.x1")
+    with pytest.raises(xo.MeasurementError):
+        xo.device_probe(schematic, schematic, "other", "xm1", "xdut.x1")
+    with pytest.raises(xo.MeasurementError):
+        xo.device_probe(tmp_path / "missing.spice", schematic, "cell", "xm1", "xdut.x1")
