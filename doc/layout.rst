@@ -3,7 +3,9 @@ Drawn cells
 
 The core and dac blocks are leaf cells drawn by klayout.db scripts (layout/gatxo_core.py, layout/gatxo_dac.py) from the kit's SG13_dev PCells, placed by hand with straight straps. ``make layout`` writes build/gds/gatxo_dac.gds and build/gds/gatxo_core.gds, one script after the other, because the PCell library writes temporary files in TMPDIR. ``make snapshots`` renders the pictures below. The GDS is never committed.
 
-Each cell has its own configuration of kind analog (signoff/gatxo_dac.toml, signoff/gatxo_core.toml) that includes a limits file of the cell's name and judges DRC, LVS, extraction and one row on that block alone.
+Each cell has its own configuration of kind analog (signoff/gatxo_dac.toml, signoff/gatxo_core.toml) that includes a limits file of the cell's name and judges DRC, LVS, extraction and one row on that block alone. The main configuration takes both cells by their layout keys, so every bench of signoff/gatxo.toml simulates the extracted core and DAC, with the other blocks from their schematics.
+
+The extraction gives each rhigh body's capacitance to a node that nothing else touches. Such a node has no dc path, and the core bench's operating point then fell back to ngspice's transient solution at tt and gave a negative resistance of −28 kOhm. Every simulation therefore runs with rshunt of 1e15 Ohm, which gives those nodes a dc path and loads the nA nodes of the circuit by under a femtoampere. A bench finds a device of a drawn cell (M1, for its drain current) by its terminals and model, because the extraction renames the devices and may swap drain and source.
 
 DAC
 ---
@@ -23,9 +25,9 @@ Core
 .. image:: gatxo_core.png
    :width: 50%
 
-The coupling capacitors XCc1 and XCc2 are drawn as eight cap_cmim units of 40.8 µm with one Metal5 bottom plate (gate) and TopMetal1 bridges between the top plates (xin). The drain filter capacitor XCf is four units of 13 µm. Each rhigh line (rb, rx, rf) keeps the schematic's 16 pieces, each piece bent into 16 stripes of 0.5 µm with 15 bends, chained at their heads in Metal1. The schematic carries the stripe length and the bend count (l=79.365u b=15 for rb, l=39.365u b=15 for rx and rf), which give the kit model the effective length of the former straight pieces.
+The coupling capacitors XCc1 and XCc2 are drawn as eight cap_cmim units of 40.8 µm with one Metal5 bottom plate (xin) and TopMetal1 bridges between the top plates (gate). The top plate is on the gate because the bottom plate carries most of the array's capacitance to the substrate, which the 13 pF of the xin pin hardly notices. The drain filter capacitor XCf is four units of 13 µm. Each rhigh line (rb, rx, rf) keeps the schematic's 16 pieces, each piece bent into 16 stripes of 0.5 µm with 15 bends, chained at their heads in Metal1. The schematic carries the stripe length and the bend count (l=79.365u b=15 for rb, l=39.365u b=15 for rx and rf), which give the kit model the effective length of the former straight pieces.
 
-M1 is drawn in two fingers, the number being the constant M1_FINGERS. The followers and sinks of the level shift and the pull-down XS2g are placed by the function level_shift at the end of the device row, in the lower right corner above XCf, so that they can be replaced by the drain servo without moving anything else.
+M1 is drawn in one finger (the constant M1_FINGERS). Two fingers of 0.5 µm gave 11% less negative resistance at ss_1p08v_0c than one 1 µm device (240.8 against 270.9 kOhm, extracted). The followers and sinks of the level shift and the pull-down XS2g are placed by the function level_shift at the end of the device row, in the lower right corner above XCf, so that they can be replaced by the drain servo without moving anything else.
 
 Results
 -------
