@@ -20,16 +20,17 @@ import xo
 
 ROOT = Path(__file__).resolve().parents[1]
 MIN_CODE = 16
-M1 = "XM1 xout gate vss vss sg13_lv_nmos"
 LOWEST_HZ = 0.01
 NEAR_CRYSTAL_HZ = 10e3
 
 
-def broken_netlist(text):
-    if text.count(M1) != 1:
+def broken_netlist(text, name="xm1"):
+    """The netlist with the loop broken at M1's gate, M1 taken by its name there."""
+    line = re.compile(rf"^{re.escape(name)} xout gate vss vss sg13_lv_nmos\b", re.I | re.M)
+    if len(line.findall(text)) != 1:
         raise xo.MeasurementError("M1 of gatxo_core not found once in the netlist")
-    return text.replace(M1, "Lbreak gate m1g 1e12\nCbreak m1g test 1\nVtest test 0 dc 0 ac 1\n"
-                        "XM1 xout m1g vss vss sg13_lv_nmos")
+    return line.sub("Lbreak gate m1g 1e12\nCbreak m1g test 1\nVtest test 0 dc 0 ac 1\n"
+                    f"{name} xout m1g vss vss sg13_lv_nmos", text)
 
 
 def deck(corner, netlist, code, nodeset="", detector=True, analysis="op"):
@@ -172,7 +173,8 @@ def phase_margin(frequency, loop):
 def main():
     corner = preload.Corner()
     netlist = corner.folder / "broken.spice"
-    netlist.write_text(broken_netlist(Path(corner.netlist).read_text()))
+    m1, _ = xo.device_name(corner.netlist, preload.CORE, "gatxo_core", "XM1")
+    netlist.write_text(broken_netlist(Path(corner.netlist).read_text(), m1))
 
     # codes in the search's order, each seeded with the rest state of the code above and then
     # with its own closed loop's; from a zero start Newton, gmin and source stepping failed at

@@ -136,6 +136,8 @@ def test_rest_state_needs_a_dc_solution():
 
 def test_broken_netlist_needs_m1_once():
     text = ".subckt gatxo_core a\nXM1 xout gate vss vss sg13_lv_nmos w=1u l=4u\n.ends\n"
-    assert "XM1 xout m1g vss vss" in biasloop.broken_netlist(text)
+    assert "xm1 xout m1g vss vss" in biasloop.broken_netlist(text).lower()
+    extracted = text.replace("XM1", "X0")
+    assert "x0 xout m1g vss vss" in biasloop.broken_netlist(extracted, "x0").lower()
     with pytest.raises(xo.MeasurementError):
         biasloop.broken_netlist(text.replace("XM1", "XM2"))
