@@ -3,7 +3,7 @@
 Run 1 starts from the supply ramp with the crystal preloaded 8 mV below the detector's trip,
 releases por_n once the bias has settled, and goes to the trip, valid and the first step. Run 2
 starts one code above the settled code, kicked just above the trip, steps to the settled code,
-is kicked below the level where det falls, and goes to det falling, done, det_en low and 100
+is kicked below the level where det falls, and goes to det falling, done, det_en low and 50
 more clean cycles, over which the supply current is averaged. The logic's
 outputs reach the result latches through buffers on the logic's own switched supply, so they
 collapse when the header opens, as on silicon.
@@ -20,9 +20,10 @@ import preload
 import trip
 import xo
 
-# at 512 points a cycle no short step follows a long one at a squarer edge, where coarser steps
-# stalled or let a result latch jump to a second solution of the trapezoidal step
-POINTS_PER_CYCLE = 512
+# at 256 points a cycle or more no short step follows a long one at a squarer edge, where
+# coarser steps stalled or let a result latch jump to a second solution of the trapezoidal step;
+# 512 points ran the same, with a third more points and time
+POINTS_PER_CYCLE = 256
 
 # the squarer's edges take most of the points, so a looser reltol costs little accuracy here
 # and saves 40% of the time; the lossless tank check bounds what it costs the envelope
@@ -52,7 +53,7 @@ KICK_START = 1e-6
 SECOND_KICK = 66
 END_WAIT = 320
 FIRST_WAIT = 48
-CLEAN_CYCLES = 100
+CLEAN_CYCLES = 50
 COLLAPSE_CYCLES = 10
 
 # result latches, input and output
@@ -405,7 +406,7 @@ def end_game(corner, per_volt, trip_gate, release_gate, settled):
     start = t_done + COLLAPSE_CYCLES * xo.PERIOD
     stop = start + CLEAN_CYCLES * xo.PERIOD
     if time[-1] < stop:
-        print("end game: the run ended before the 100 cycles after done")
+        print(f"end game: the run ended before the {CLEAN_CYCLES} cycles after done")
         return False, None
     logic_supply = xo.average(time, wave["vdd_logic"], start, stop)
     print(f"vdd_logic_after_done_v = {logic_supply:.4f}")
@@ -420,7 +421,7 @@ def end_game(corner, per_volt, trip_gate, release_gate, settled):
     running, edges = clean_cycles(time, wave["clk_out"], vdd, start, CLEAN_CYCLES)
     print(f"clean_edges = {edges}")
     if not running:
-        print("end game: clk_out was not clean over the 100 cycles after done")
+        print(f"end game: clk_out was not clean over the {CLEAN_CYCLES} cycles after done")
         ok = False
     change, mean = xo.envelope_change(time, wave["gate"], start, CLEAN_CYCLES)
     print(f"gate_after_done_mv = {mean * 1e3:.2f}")
@@ -460,7 +461,7 @@ def main():
     ok = ok and ended
 
     if current is None:
-        print("no supply current: the end game did not reach 100 cycles after done")
+        print(f"no supply current: the end game did not reach {CLEAN_CYCLES} cycles after done")
         print("function_ok = 0")
         return
     total, logic = current

@@ -13,3 +13,13 @@ A first version aimed 1.5 mV below that level (tt, schematic): the second kick t
 Each kick leaves xin's dc up to 0.24 V low, recovering with a time constant of about 2 ms, so the search samples det 320 cycles after the step.
 The envelope's change over the 100 cycles after done is printed but not judged, because the bias is still recovering from the kicks there; whether the settled code lets the envelope fall is the settle bench's decay row.
 The run covers about 500 cycles.
+
+Cost of a time point
+--------------------
+
+A 2 ms stretch of run 1 (tt, schematic, 65 cycles) took 46,672 accepted and 5,918 rejected time points at a maximum step of a 512th of a cycle, or about 710 points a cycle, with 3.2 Newton iterations a point.
+Loading the devices took 84% of the time, about 1.4 ms an iteration for some 270 PSP transistors and 81 rhigh pieces, and factoring and solving took 9%.
+KLU cut the factoring time by a third but the whole run by 1%, and a trtol of 20 changed nothing, because the step is held by its maximum or by the squarer's edges.
+A maximum step of a 256th of a cycle took 31,050 points (about 475 a cycle) and 21% less time.
+The whole bench then ran at tt without a stall and with the same figures as at 512 points (function met, t_trip 8.31 against 8.13 ms, 258.6 cycles from det to valid, 190.8 nA), and run 1 at ss_1p08v_0c ran to its planned end, so the bench runs at 256 points a cycle.
+The supply current after done is averaged over 50 cycles instead of 100, which changed it by under 0.01 nA at tt.
