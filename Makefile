@@ -21,9 +21,14 @@ test: pytest signoff
 # drawn cells; the kit's PCells share temporary files in TMPDIR, so the scripts run one at a time
 LAYOUTS := gatxo_dac gatxo_core
 
+# the benches simulate the extractions without their dummy transistors
 layout:
 	@for cell in $(LAYOUTS); do \
 		python3 layout/$$cell.py || exit 1; \
+	done
+	@for cell in $(LAYOUTS); do \
+		signoff extract signoff/$$cell.toml > /dev/null || exit 1; \
+		python3 layout/prune.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
 	done
 
 snapshots: layout
