@@ -27,7 +27,8 @@ make        # the whole circuit with its search logic at the typical corner, pri
 make test   # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make tt` runs every bench at the typical corner. `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, then prints the pending list.
+`make tt` runs every bench at the typical corner. `make layout` draws the core and the DAC (build/gds) and extracts them (build/pex), and `make test` does so before its sign-off runs. `.ci/run` installs the Python packages of `requirements.txt` and runs `make test`, then prints the pending list.
+Two records run outside CI: `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make trip-mismatch` runs the trip bench over 20 mismatch samples; their results are in doc/crossings.rst.
 
 ## Sign-off
 
@@ -123,4 +124,6 @@ Its parameters are W (crystal cycles between steps, 8192) and MIN_CODE (16).
 | flow | stock OpenROAD flow of the search logic |
 | signoff | configuration, locked limits and the pending list |
 | tests | pytest tests, with tests/cases and tests/faults |
+| layout | klayout.db scripts of the drawn core and DAC, and the pruning of their extractions |
+| records | configurations of the runs made outside CI (crossings, trip over mismatch) |
 | doc | design review table, datasheet and design notes |
