@@ -11,7 +11,9 @@ Xc3 code3 0 level v={b3*vdd}
 Xc2 code2 0 level v={b2*vdd}
 Xc1 code1 0 level v={b1*vdd}
 Xc0 code0 0 level v={b0*vdd}
-Xdac xout iref pbias nbias code4 code3 code2 code1 code0 vdd 0 gatxo_dac
+.param boost=0
+Xvalid valid 0 level v={(1-boost)*vdd}
+Xdac xout iref pbias nbias code4 code3 code2 code1 code0 vdd 0 valid gatxo_dac
 
 * the core's drain at its operating level and the nbias load of the core's followers
 Vdrain xout 0 0.55
@@ -21,6 +23,7 @@ Rn1 vdd nb1 1meg
 .options num_threads=1
 .control
 let idac = vector(32)
+let boosted = vector(2)
 let k = 31
 while k >= 0
   let bit4 = floor(k / 16)
@@ -50,5 +53,28 @@ let full_code_na = idac[31] * 1e9
 let lsb_na = (idac[31] - idac[0]) / 31 * 1e9
 let min_step_na = least * 1e9
 print full_code_na lsb_na min_step_na
+
+* boost group on top of full code, and of code 0 for its own current
+alterparam boost = 1
+alterparam b4 = 1
+alterparam b3 = 1
+alterparam b2 = 1
+alterparam b1 = 1
+alterparam b0 = 1
+reset
+op
+let boosted[1] = i(vdrain)
+alterparam b4 = 0
+alterparam b3 = 0
+alterparam b2 = 0
+alterparam b1 = 0
+alterparam b0 = 0
+reset
+op
+let boosted[0] = i(vdrain)
+let boost_full_na = boosted[1] * 1e9
+let boost_na = (boosted[0] - idac[0]) * 1e9
+let boost_units = boost_na * 31 / ((idac[31] - idac[0]) * 1e9)
+print boost_full_na boost_na boost_units
 .endc
 .end

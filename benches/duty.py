@@ -37,7 +37,7 @@ def metered_deck(corner, vcm, cycles):
     top.write_text(metered_top((ROOT / "spice/gatxo.spice").read_text()))
     text = preload.deck(corner, CODE, vcm, cycles)
     text = replace_once(text, f".include {ROOT}/spice/gatxo.spice\n", f".include {top}\n")
-    text = replace_once(text, " code0 gatxo\n", " code0 gatxo_metered\n")
+    text = replace_once(text, " valid gatxo\n", " valid gatxo_metered\n")
     probes = " ".join(preload.probes(corner))
     text = replace_once(text, f".save {probes}\n", f".save {' '.join(PROBES)}\n")
     return replace_once(text, f"wrdata run.dat {probes}\n", f"wrdata run.dat {' '.join(PROBES)}\n")

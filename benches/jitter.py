@@ -88,7 +88,8 @@ Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 {preload.code_levels(CODE, corner.vdd)}
 Xen det_en 0 level v=0
-Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
+Xvalid valid 0 level v={corner.vdd}
+Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
 Xpins xin xout 0 pins

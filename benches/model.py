@@ -1,5 +1,6 @@
 """Model bench: device sweeps and operating points at the corner, the fit, the search and one transistor check."""
 
+import dataclasses
 import os
 import re
 import sys
@@ -15,19 +16,34 @@ sys.path.insert(0, str(ROOT / "model"))
 import gatxo_model as gm  # noqa: E402
 
 DRAIN_VOLTAGES = ["0.025", "0.05", "0.1", "0.2", "0.4", "0.6", "0.9"]
+# the drain target, where the class-C gate DC limit is read off the sweep
+ZERO_DRAIN = "0.53"
 DRIVE_GATE = 0.300
 DRIVE_SETTLE_CYCLES = 100
 DRIVE_MEASURE_CYCLES = 20
 DRIVE_POINTS_PER_CYCLE = [250, 330, 450]
 
 
-def sweep_deck(header):
-    drains = " ".join(DRAIN_VOLTAGES)
+
+
+def m1_parameters(text, name="xm1"):
+    """Instance parameters of M1 in a netlist, by its name there, so that the sweeps take the
+    core's own device."""
+    found = re.findall(rf"^{re.escape(name)} xout gate vss vss sg13_lv_nmos[ \t]+(.*\S)[ \t]*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise xo.MeasurementError(f"M1 of gatxo_core found {len(found)} times in the netlist, once expected")
+    if not re.search(r"\bw=\S+", found[0]) or not re.search(r"\bl=\S+", found[0]):
+        raise xo.MeasurementError(f"M1 has no width or length in '{found[0]}'")
+    return found[0]
+
+
+def sweep_deck(header, parameters):
+    drains = " ".join(DRAIN_VOLTAGES + [ZERO_DRAIN])
     return f"""GATXO core transistor sweeps
 .include {header}
 Vd d 0 0.6
 Vg g 0 0
-XM1 d g 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1 d g 0 0 sg13_lv_nmos {parameters}
 .options num_threads=1 gmin=1e-15
 .control
 set wr_singlescale
@@ -53,14 +69,15 @@ Rdd vdd_src vdd 10
 Cdd vdd 0 2p
 Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
-.param b4=1 b3=1 b2=1 b1=1 b0=1
+.param b4=1 b3=1 b2=1 b1=1 b0=1 boost=0
 Xc4 code4 0 level v={{b4*vdd}}
 Xc3 code3 0 level v={{b3*vdd}}
 Xc2 code2 0 level v={{b2*vdd}}
 Xc1 code1 0 level v={{b1*vdd}}
 Xc0 code0 0 level v={{b0*vdd}}
 Xen det_en 0 level v=0
-Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
+Xvalid valid 0 level v={{(1-boost)*vdd}}
+Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
 Xpins xin xout 0 pins
@@ -98,6 +115,20 @@ ac lin 1 32768 32768
 let coupling = mag(v(xdut.xcore.gate) / v(xin))
 let c_load = abs(imag(i(vload))) / (2 * pi * 32768)
 print coupling c_load
+
+* full code with the boost, the state until valid rises
+alterparam b4 = 1
+alterparam b3 = 1
+alterparam b2 = 1
+alterparam b1 = 1
+alterparam b0 = 1
+alterparam boost = 1
+reset
+op
+let ids_now = {preload.m1_probe(netlist)}
+let gate_now = v(xdut.xcore.gate)
+let drain_now = v(xout)
+echo "operating_boost $&ids_now $&gate_now $&drain_now"
 .endc
 .end
 """
@@ -133,7 +164,8 @@ Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 {preload.code_levels(31, vdd)}
 Xen det_en 0 level v=0
-Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
+Xvalid valid 0 level v={{vdd}}
+Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
 Xpins xin xout 0 pins
@@ -157,6 +189,77 @@ end
 .endc
 .end
 """
+
+
+# transistor Rneg of the whole circuit as the negres bench takes it, in the states that the
+# model compares; the detector's share of the loss is the difference of the last two
+RNEG_STATES = [("boost", 1, 1), ("full", 0, 1), ("full_detector_off", 0, 0)]
+RNEG_DRAIN_TOLERANCE = 0.02
+
+
+def rneg_deck(header, netlist, vdd):
+    runs = "\n".join(f"""alterparam boost = {boost}
+alterparam detector = {detector}
+reset
+op
+if abs(v(xdut.xcore.gate) - v(xdut.xcore.lsout)) > 5m
+  reset
+  option pivrel=1e-3 pivtol=1e-15
+  op
+end
+let drain_now = v(xout)
+echo "transistor_drain {state} $&drain_now"
+ac lin 1 32768 32768
+let rneg_now = -real(v(xin) - v(xout))
+echo "transistor_rneg {state} $&rneg_now"
+""" for state, boost, detector in RNEG_STATES)
+    return f"""GATXO transistor negative resistance at full code
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/gatxo.spice
+.include {ROOT}/benches/parts.spice
+
+.param boost=1 detector=1
+Vdd vdd_src 0 {{vdd}}
+Rdd vdd_src vdd 10
+Cdd vdd 0 1n
+Xref vref 0 reference v={{vref}}
+Xiref iref 0 isink i={{iref}}
+{preload.code_levels(31, vdd)}
+Xen det_en 0 level v={{detector*vdd}}
+Xvalid valid 0 level v={{(1-boost)*vdd}}
+Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
+Cclk clk_out 0 100f
+Cdet det 0 5f
+Xpins xin xout 0 pins
+C0 xin xout 1.5p
+Itest xout xin dc 0 ac 1
+
+* with the detector enabled the operating point can fall back to a pseudo-transient one that
+* is not at rest (gate away from lsout); the pivot thresholds avoid it, with a retry on others
+.options num_threads=1 pivrel=1e-5 pivtol=1e-17
+.control
+{runs}.endc
+.end
+"""
+
+
+def parse_rneg(log):
+    """Drain DC and transistor Rneg per state of RNEG_STATES."""
+    tables = {}
+    for label in ("transistor_drain", "transistor_rneg"):
+        tables[label] = {}
+        for match in re.finditer(rf"^{label}[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M):
+            try:
+                tables[label][match.group(1)] = float(match.group(2))
+            except ValueError as err:
+                raise xo.MeasurementError(f"unreadable line '{match.group(0)}'") from err
+    missing = [state for state, _, _ in RNEG_STATES
+               if state not in tables["transistor_drain"] or state not in tables["transistor_rneg"]]
+    if missing:
+        raise xo.MeasurementError(f"no transistor Rneg in states {missing}")
+    return {state: (tables["transistor_drain"][state], tables["transistor_rneg"][state])
+            for state, _, _ in RNEG_STATES}
 
 
 def held_gate_netlist(text, name="xm1"):
@@ -205,6 +308,16 @@ def parse_operating(log):
     missing = [code for code in range(1, 32) if code not in points]
     if missing:
         raise xo.MeasurementError(f"no operating point at codes {missing}")
+    boost = re.findall(r"^operating_boost[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
+    if len(boost) != 1:
+        raise xo.MeasurementError(f"{len(boost)} operating points with the boost, 1 expected")
+    try:
+        points[gm.BOOST] = tuple(float(value) for value in boost[0])
+    except ValueError as err:
+        raise xo.MeasurementError(f"unreadable operating point with the boost {boost[0]}") from err
+    if not points[gm.BOOST][0] > points[31][0]:
+        raise xo.MeasurementError(f"M1 carries {points[gm.BOOST][0]:.3g} A with the boost, "
+                                  f"no more than {points[31][0]:.3g} A at full code")
     return points, xo.measured(log, "coupling"), xo.measured(log, "c_load")
 
 
@@ -228,8 +341,12 @@ class CornerModel:
         if self.process not in gm.ADDED_LOSS:
             raise xo.MeasurementError(f"no added loss known for process {self.process}")
 
-        xo.run_ngspice(sweep_deck(self.header), self.folder / "sweep", "run")
+        netlist_text = Path(self.netlist).read_text()
+        m1, _ = xo.device_name(self.netlist, preload.CORE, "gatxo_core", "XM1")
+        self.m1 = m1_parameters(netlist_text, m1)
+        xo.run_ngspice(sweep_deck(self.header, self.m1), self.folder / "sweep", "run")
         self.device, self.fit_rms_pct = gm.fit_device(read_sweeps(self.folder / "sweep"))
+        self.zero_sweep = gm.read_sweep(self.folder / "sweep" / f"sweep_{ZERO_DRAIN}")
 
         log = xo.run_ngspice(operating_deck(self.header, self.netlist), self.folder / "operating", "run")
         self.points, self.coupling, self.c_load = parse_operating(log)
@@ -237,19 +354,29 @@ class CornerModel:
 
         netlist = self.folder / "loss" / "cells.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
-        m1, _ = xo.device_name(self.netlist, preload.CORE, "gatxo_core", "XM1")
-        netlist.write_text(held_gate_netlist(Path(self.netlist).read_text(), m1))
+        netlist.write_text(held_gate_netlist(netlist_text, m1))
         m1_current = preload.m1_probe(self.netlist)
         log = xo.run_ngspice(loss_deck(self.header, netlist, self.vdd, m1_current), self.folder / "loss", "run")
         drain, full_code, gate, measured = parse_loss(log)
         self.loss_drain = drain
         self.full_code = full_code
         self.loss_gate = gate
-        self.measured_loss = measured
+        log = xo.run_ngspice(rneg_deck(self.header, self.netlist, self.vdd), self.folder / "rneg", "run")
+        self.transistor_rneg = parse_rneg(log)
+        for state, code in (("boost", gm.BOOST), ("full", 31), ("full_detector_off", 31)):
+            rest, expected = self.transistor_rneg[state][0], self.points[code][2]
+            if abs(rest - expected) > RNEG_DRAIN_TOLERANCE:
+                raise xo.MeasurementError(f"the {state} Rneg deck rests with the drain at {rest:.3f} V, "
+                                          f"the operating deck at {expected:.3f} V")
+        self.detector_loss = self.transistor_rneg["full_detector_off"][1] - self.transistor_rneg["full"][1]
+        # the held-gate deck runs with the detector off, because with it on its operating
+        # point falls back to a pseudo-transient one with M1 off at tt and ss; the
+        # detector's share is added from the plain full-code decks instead
+        self.measured_loss = measured + self.detector_loss
 
         # the budget also holds M1's output conductance at its class-c peaks, which
         # a small-signal run misses, so the larger of the two is used
-        self.loss = np.maximum(measured, gm.ADDED_LOSS[self.process])
+        self.loss = np.maximum(self.measured_loss, gm.ADDED_LOSS[self.process])
         self.oscillator = gm.Oscillator(
             device=self.device,
             dac_current={code: point[0] for code, point in self.points.items()},
@@ -263,6 +390,12 @@ class CornerModel:
             shift_gate=(gate, drain - gate),
             gate_op={code: point[1] for code, point in self.points.items()},
         )
+
+        # the model's full-code Rneg less its loss lies above the transistor figure; a copy that
+        # takes the difference as loss bounds the start-up time from above
+        self.loss_gap = self.oscillator.net_rneg(31) - self.transistor_rneg["full"][1]
+        self.gap_oscillator = dataclasses.replace(
+            self.oscillator, loss=(self.loss_drain, self.loss + max(self.loss_gap, 0.0)), _growth={})
         self.start = self.coupling * gm.thermal_amplitude(self.temp, self.c_load)
 
     def search(self, trip=gm.TRIP_GATE, w_cycles=gm.W_CYCLES, min_code=gm.MIN_CODE,
@@ -332,6 +465,17 @@ def main():
         print(f"shift_at_drain_{drain * 1e3:.0f}mv_v = {drain - gate:.4f}")
     print(f"added_loss_budget_kohm = {gm.ADDED_LOSS[model.process] / 1e3:.1f}")
     print(f"rneg_full_kohm = {model.oscillator.small_signal_rneg(31) / 1e3:.1f}")
+    print(f"detector_loss_kohm = {model.detector_loss / 1e3:.2f}")
+    print(f"loss_gap_kohm = {model.loss_gap / 1e3:.1f}")
+    print(f"boost_current_na = {model.points[gm.BOOST][0] * 1e9:.1f}")
+    print(f"boost_drain_v = {model.points[gm.BOOST][2]:.4f}")
+
+    # the model's Rneg less its loss beside the transistor figure of the same state
+    for state, code in (("boost", gm.BOOST), ("full", 31)):
+        drain, rneg = model.transistor_rneg[state]
+        print(f"rneg_{state}_model_kohm = {model.oscillator.net_rneg(code) / 1e3:.1f}")
+        print(f"rneg_{state}_transistor_kohm = {rneg / 1e3:.1f}")
+        print(f"rneg_{state}_transistor_drain_v = {drain:.4f}")
     print(f"thermal_gate_uv = {model.start * 1e6:.4f}")
 
     # the times come from the search without its timeout, so that a late trip shows as a
@@ -345,6 +489,8 @@ def main():
         untimed = model.search(timeout_cycles=None)
         print(f"t_trip_s = {untimed.t_trip:.4f}")
         print(f"t_valid_s = {untimed.t_valid:.4f}")
+        bound = model.gap_oscillator.time_to(gm.BOOST, model.start, gm.TRIP_GATE)
+        print(f"t_valid_with_loss_gap_s = {bound + (gm.SYNC_CYCLES + gm.CONFIRM_CYCLES) * gm.PERIOD:.4f}")
         print(f"t_cal_s = {untimed.t_done:.4f}")
         print(f"untimed_code = {untimed.code}")
     except gm.ModelError as err:
@@ -355,6 +501,13 @@ def main():
     print(f"settled_code = {result.code}")
     print(f"settled_amplitude_mv = {model.oscillator.equilibrium(result.code) * 1e3:.1f}")
     print(f"min_code = {lowest if lowest is not None else -1}")
+
+    # class-C gate DC limit at the settled current, from the kit's sweep at the drain target
+    settled_current = model.points[result.code][0]
+    zero = gm.gate_dc_zero_amplitude(*model.zero_sweep, settled_current)
+    print(f"settled_current_na = {settled_current * 1e9:.2f}")
+    print(f"gate_dc_zero_amplitude_mv = {zero * 1e3:.1f}")
+    print(f"gate_dc_zero_margin_mv = {(zero - gm.TRIP_GATE) * 1e3:.1f}")
     for w_cycles in (4096, 16384):
         if never_trips:
             break

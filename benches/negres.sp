@@ -9,14 +9,16 @@ Cdd vdd 0 1n
 Xref vref 0 reference v={vref}
 Xiref iref 0 isink i={iref}
 
-* full code, detector enabled as at power-up
+* full code with the boost, detector enabled as at power-up
+.param boost=1
 Xc4 code4 0 level v={vdd}
 Xc3 code3 0 level v={vdd}
 Xc2 code2 0 level v={vdd}
 Xc1 code1 0 level v={vdd}
 Xc0 code0 0 level v={vdd}
 Xen det_en 0 level v={vdd}
-Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
+Xvalid valid 0 level v={(1-boost)*vdd}
+Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
 
@@ -25,16 +27,56 @@ Xpins xin xout 0 pins
 C0 xin xout 1.5p
 Itest xout xin dc 0 ac 1
 
-.options num_threads=1
+* with the detector enabled gmin and source stepping meet a singular matrix on the rhigh lines and
+* can fall back to a pseudo-transient point that is not at rest; smaller pivot thresholds avoid that,
+* and a point still not at rest is solved again with other thresholds
+.options num_threads=1 pivrel=1e-5 pivtol=1e-17
 .control
 op
 let vdrain = v(xout)
 let vgate = v(xdut.xcore.gate)
 let vshift = v(xdut.xcore.lsout)
+if abs(vgate - vshift) > 5m
+  reset
+  option pivrel=1e-3 pivtol=1e-15
+  op
+  let vdrain = v(xout)
+  let vgate = v(xdut.xcore.gate)
+  let vshift = v(xdut.xcore.lsout)
+end
 print vdrain vgate vshift
-ac lin 1 32768 32768
-let zx = v(xin) - v(xout)
-let rneg_kohm = -real(zx) / 1000
-print rneg_kohm
+* the bias line carries no dc, so a point with the gate away from lsout is not at rest
+if abs(vgate - vshift) > 5m
+  echo "error: the operating point with the boost is not at rest"
+else
+  ac lin 1 32768 32768
+  let zx = v(xin) - v(xout)
+  let rneg_kohm = -real(zx) / 1000
+  print rneg_kohm
+end
+
+* full code once the boost is off, where the search starts
+alterparam boost = 0
+reset
+op
+let vdrain_noboost = v(xout)
+let vgate_noboost = v(xdut.xcore.gate)
+let vshift_noboost = v(xdut.xcore.lsout)
+if abs(vgate_noboost - vshift_noboost) > 5m
+  reset
+  option pivrel=1e-3 pivtol=1e-15
+  op
+  let vdrain_noboost = v(xout)
+  let vgate_noboost = v(xdut.xcore.gate)
+  let vshift_noboost = v(xdut.xcore.lsout)
+end
+print vdrain_noboost vgate_noboost
+if abs(vgate_noboost - vshift_noboost) > 5m
+  echo "error: the operating point without the boost is not at rest"
+else
+  ac lin 1 32768 32768
+  let rneg_noboost_kohm = -real(v(xin) - v(xout)) / 1000
+  print rneg_noboost_kohm
+end
 .endc
 .end

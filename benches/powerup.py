@@ -39,9 +39,10 @@ def deck(corner):
 
 Xsupply vdd 0 supply_ramp v={{vdd}} tr={RAMP:g}
 
-* full code and detector enabled, as after reset
+* full code, boost and detector enabled, as after reset
 {code}
 Ren vdd det_en 1k
+Rvalid valid 0 1k
 
 * the system's reference and bias sink come up with the same supply
 Vref_src vref_src 0 pwl(0 0 {RAMP:g} {{vref}})
@@ -51,7 +52,7 @@ Iref iref 0 pwl(0 0 {RAMP:g} {{iref}})
 Rref_out iref 0 10g
 Cref_out iref 0 0.5p
 
-Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
+Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
 Xpins xin xout 0 pins

@@ -43,7 +43,8 @@ Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 
 * bias from the dac block at a mid code, its output held at the drain's level
-Xdac drain iref pbias nbias code4 code3 code2 code1 code0 vdd 0 gatxo_dac
+Xdac drain iref pbias nbias code4 code3 code2 code1 code0 vdd 0 valid gatxo_dac
+Xvalid valid 0 level v={corner.vdd}
 {preload.code_levels(18, corner.vdd)}
 Vdrain drain_src 0 0.55
 Rdrain drain_src drain 10k

@@ -54,6 +54,37 @@ class Drawing:
             cut = VIA_BETWEEN[(METAL_ORDER[index], METAL_ORDER[index + 1])]
             self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def cap_array(self, x, y, cols, rows, unit, size, pitch):
+        """cap_cmim units with one Metal5 bottom plate and TopMetal1 bridges between the top plates."""
+        for row in range(rows):
+            for col in range(cols):
+                self.place("cmim", unit, x + col * pitch, y + row * pitch)
+        right, top = x + (cols - 1) * pitch + size, y + (rows - 1) * pitch + size
+        self.rect("m5", x - 0.6, y - 0.6, right + 0.6, top + 0.6)
+        for row in range(rows):
+            middle = y + row * pitch + size / 2
+            self.rect("tm1", x + 1.0, middle - 2.0, right - 1.0, middle + 2.0)
+        for col in range(cols):
+            middle = x + col * pitch + size / 2
+            self.rect("tm1", middle - 2.0, y + 1.0, middle + 2.0, top - 1.0)
+        return right, top
+
+    def top_plate_tap(self, x, edge, direction):
+        """TopMetal1 out of a cap array to a Metal5 island, and its Via4; returns the Metal4 point."""
+        far = edge + direction * 7.0
+        self.rect("tm1", x - 1.0, edge - direction * 2.0, x + 1.0, far + direction * 1.0)
+        self.rect("m5", x - 0.6, far - direction * 0.6, x + 0.6, far + direction * 1.6)
+        self.rect("topvia1", x - 0.21, far - 0.21, x + 0.21, far + 0.21)
+        self.via(x, far + direction * 1.0, "m4", "m5")
+        return x, far + direction * 1.0
+
+    def bottom_plate_tap(self, x, edge, direction):
+        """Metal5 out of a cap array's bottom plate to a Via4; returns the Metal4 point."""
+        far = edge + direction * 4.0
+        self.rect("m5", x - 0.6, edge - direction * 1.0, x + 0.6, far + direction * 0.6)
+        self.via(x, far, "m4", "m5")
+        return x, far
+
     def label(self, metal, text, x, y):
         self.top.shapes(self.layout.layer(*TEXT_LAYER[metal])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 

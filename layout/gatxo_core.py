@@ -8,7 +8,7 @@ LINES = {
     "rx": ("vref", "xin", 16, "39.365u", 15),
     "rf": ("xout", "filt", 16, "39.365u", 15),
 }
-# two 0.5 um fingers have less gm than one 1 um device, about 11% of the negative resistance at ss
+# one finger: two 0.5 um fingers of the 1 um device gave 11% less negative resistance at ss
 M1_FINGERS = 1
 CC = {"w": "40.8u", "l": "40.8u"}
 CF = {"w": "13u", "l": "13u"}
@@ -109,52 +109,18 @@ def rhigh_line(name, x, y, flip):
     return ends, info["box"].top
 
 
-def cap_array(x, y, cols, rows, unit, size, pitch):
-    """cap_cmim units with one Metal5 bottom plate and TopMetal1 bridges between the top plates."""
-    for row in range(rows):
-        for col in range(cols):
-            core.place("cmim", unit, x + col * pitch, y + row * pitch)
-    right, top = x + (cols - 1) * pitch + size, y + (rows - 1) * pitch + size
-    core.rect("m5", x - 0.6, y - 0.6, right + 0.6, top + 0.6)
-    for row in range(rows):
-        middle = y + row * pitch + size / 2
-        core.rect("tm1", x + 1.0, middle - 2.0, right - 1.0, middle + 2.0)
-    for col in range(cols):
-        middle = x + col * pitch + size / 2
-        core.rect("tm1", middle - 2.0, y + 1.0, middle + 2.0, top - 1.0)
-    return right, top
-
-
-def top_plate_tap(x, edge, direction):
-    """TopMetal1 out of the array to a Metal5 island, and its Via4; returns the Metal4 point."""
-    far = edge + direction * 7.0
-    core.rect("tm1", x - 1.0, edge - direction * 2.0, x + 1.0, far + direction * 1.0)
-    core.rect("m5", x - 0.6, far - direction * 0.6, x + 0.6, far + direction * 1.6)
-    core.rect("topvia1", x - 0.21, far - 0.21, x + 0.21, far + 0.21)
-    core.via(x, far + direction * 1.0, "m4", "m5")
-    return x, far + direction * 1.0
-
-
-def bottom_plate_tap(x, edge, direction):
-    """Metal5 out of the array's bottom plate to a Via4; returns the Metal4 point."""
-    far = edge + direction * 4.0
-    core.rect("m5", x - 0.6, edge - direction * 1.0, x + 0.6, far + direction * 0.6)
-    core.via(x, far, "m4", "m5")
-    return x, far
-
-
 # device row below the channel: core transistor, then the level shift in the corner
 tap(0.0, -0.2)
 stripes = ["xout" if finger % 2 else "vss" for finger in range(M1_FINGERS + 1)]
-x = mos(2.0, "nmos", {"w": "1u", "l": "4u", "ng": str(M1_FINGERS)}, stripes, "gate")
+x = mos(2.0, "nmos", {"w": "0.5u", "l": "4u", "ng": str(M1_FINGERS)}, stripes, "gate")
 tap(x, -0.2)
 x = level_shift(x + 2.0)
 
 # drain filter capacitor under the level shift
 cf_x, cf_top = x - 60.0, -4.5
-cap_array(cf_x, cf_top - 13.0, 4, 1, CF, 13.0, 15.0)
-riser(*top_plate_tap(cf_x + 6.5, cf_top - 0.55, 1), "filt", "m4")
-riser(*bottom_plate_tap(cf_x + 36.5, cf_top + 0.6, 1), "vss", "m4")
+core.cap_array(cf_x, cf_top - 13.0, 4, 1, CF, 13.0, 15.0)
+riser(*core.top_plate_tap(cf_x + 6.5, cf_top - 0.55, 1), "filt", "m4")
+riser(*core.bottom_plate_tap(cf_x + 36.5, cf_top + 0.6, 1), "vss", "m4")
 
 # resistor lines above the channel, heads down; the xin and drain lines reach it in Metal4
 rb_y = channel[channel_nets[-1]] + 4.0
@@ -172,9 +138,9 @@ riser(*rf_end, "filt", "m1")
 
 # coupling capacitor on top
 cc_y = rf_top + 12.0
-cap_array(2.0, cc_y, 4, 2, CC, 40.8, 43.0)
-riser(*top_plate_tap(2.0 + 43.0 + 20.4, cc_y + 0.55, -1), "gate", "m4")
-riser(*bottom_plate_tap(2.0 + 86.0 + 20.4, cc_y - 0.6, -1), "xin", "m4")
+core.cap_array(2.0, cc_y, 4, 2, CC, 40.8, 43.0)
+riser(*core.top_plate_tap(2.0 + 43.0 + 20.4, cc_y + 0.55, -1), "gate", "m4")
+riser(*core.bottom_plate_tap(2.0 + 86.0 + 20.4, cc_y - 0.6, -1), "xin", "m4")
 
 # channel tracks and port labels
 for net, level in channel.items():

@@ -9,10 +9,12 @@ GROUPS = [
     ("g2", 4),
     ("g3", 8),
     ("g4", 16),
+    ("gb", 48),
 ]
-PORTS = ["xout", "iref", "pbias", "nbias", "code4", "code3", "code2", "code1", "code0", "vdd", "vss"]
+PORTS = ["xout", "iref", "pbias", "nbias", "code4", "code3", "code2", "code1", "code0", "vdd", "vss", "valid"]
 
 UNIT = {"w": "5u", "l": "4u", "ng": "1"}
+RESERVOIR = {"w": "40.8u", "l": "40.8u"}
 SMALL = {"w": "0.3u", "l": "0.13u", "ng": "1"}
 SWITCH = {"w": "0.5u", "l": "0.45u", "ng": "1"}
 BIAS = {"w": "1u", "l": "4u", "ng": "1"}
@@ -43,6 +45,10 @@ for bit in range(5):
     inverter(f"i{bit}a", f"code{bit}", f"b{bit}n")
     inverter(f"i{bit}c", f"b{bit}n", f"b{bit}")
     switch_pair(f"g{bit}", f"b{bit}n", f"b{bit}")
+
+inverter("iba", "valid", "bbn")
+inverter("ibc", "bbn", "bb")
+switch_pair("gb", "bb", "bbn")
 
 for index in range(4):
     side.append(("pmos", f"d{index}", "pmos", BIAS, "vdd", "iref", "iref"))
@@ -194,6 +200,20 @@ for index, (_, _, pcell, params, source, gate, drain) in enumerate(pmos_side):
     box = mos(x, pcell, params, source, gate, drain)
     x = box.right + 1.8
 dac.rect("nwell", well_left, -1.0, x - 0.8, 2.6)
+
+# pbias reservoir right of the buses, top plate on pbias, bottom plate on vdd
+def riser(x, y, net):
+    """Metal4 from a plate's tap down to the net's channel track."""
+    reach.setdefault(net, []).append(x)
+    dac.rect("m4", x - 0.3, min(y, channel[net]), x + 0.3, max(y, channel[net]))
+    dac.via(x, channel[net], "m3", "m4")
+
+
+reservoir_x = max(bus_x.values()) + 6.0
+reservoir_y = array_bottom + 12.0
+dac.cap_array(reservoir_x, reservoir_y, 2, 2, RESERVOIR, 40.8, 43.0)
+riser(*dac.top_plate_tap(reservoir_x + 20.4, reservoir_y + 0.55, -1), "pbias")
+riser(*dac.bottom_plate_tap(reservoir_x + 63.4, reservoir_y - 0.6, -1), "vdd")
 
 # channel tracks, and the array buses down to theirs
 for net in bus_nets:

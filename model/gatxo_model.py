@@ -28,6 +28,8 @@ CONFIRM_CYCLES = 256
 SYNC_CYCLES = 2
 TRIP_TIMEOUT = 2**15
 FULL_CODE = 31
+# the start-up state, full code with the boost group on until valid rises
+BOOST = "boost"
 HOLD_AMPLITUDE = 0.250
 
 POINTS = 128
@@ -239,6 +241,12 @@ class Oscillator:
         _, _, _, gm = self.operating(code, 1e-4)
         return -pierce_impedance(gm, self.c1, self.c2).real
 
+    def net_rneg(self, code):
+        """Small-signal Rneg less the added loss, the figure that the negres bench measures."""
+        gate_dc, _, _, gm = self.operating(code, 1e-4)
+        loss = self.loss_at(gate_dc + self.shift_at(code, gate_dc))
+        return -pierce_impedance(gm, self.c1, self.c2).real - loss
+
     def passive_rate(self):
         return -(RM + self.loss_at(0.0)) / (2 * LM)
 
@@ -324,6 +332,9 @@ def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CO
            timeout_cycles=TRIP_TIMEOUT, release=None):
     """Time course of the calibration search, from a gate amplitude at reset.
 
+    Until valid rises the oscillator runs in its BOOST state where it has one,
+    at full code otherwise.
+
     The detector is taken to follow the envelope: det rises when the gate
     amplitude passes the trip and falls when it drops below the release, the
     trip less the comparator's hysteresis (the trip itself when None). Times
@@ -334,7 +345,8 @@ def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CO
         release = trip
     if release > trip:
         raise ModelError(f"release {release * 1e3:.1f} mV lies above the {trip * 1e3:.1f} mV trip")
-    t_trip = oscillator.time_to(FULL_CODE, start, trip)
+    waiting = BOOST if BOOST in oscillator.dac_current else FULL_CODE
+    t_trip = oscillator.time_to(waiting, start, trip)
     t_valid = t_trip + (SYNC_CYCLES + CONFIRM_CYCLES) * PERIOD
     if timeout_cycles is not None and t_valid > timeout_cycles * PERIOD:
         timeout = timeout_cycles * PERIOD
@@ -342,7 +354,8 @@ def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CO
     if not np.isfinite(t_trip):
         raise ModelError(f"the envelope never reaches the {trip * 1e3:.0f} mV trip at full code")
 
-    amplitude = oscillator.evolve(FULL_CODE, trip, t_valid - t_trip, steps=50)
+    # valid releases the boost and takes the first step down together
+    amplitude = oscillator.evolve(waiting, trip, t_valid - t_trip, steps=50)
     code = FULL_CODE
     t = t_valid
     steps = [(t, code, amplitude)]
@@ -357,6 +370,33 @@ def search(oscillator, start, trip=TRIP_GATE, w_cycles=W_CYCLES, min_code=MIN_CO
             code -= 1
         else:
             return SearchResult(t_trip, t_valid, t, code, False, steps)
+
+
+def gate_dc_zero_amplitude(vgs, ids, current):
+    """Gate amplitude at which a DC current needs a class-C gate DC of exactly 0 V.
+
+    vgs and ids are a static sweep of the device at the drain's DC level.
+    Above this amplitude the balance would need the gate below vss, which no
+    driver of the bias line can hold.
+    """
+    vgs = np.asarray(vgs, dtype=float)
+    ids = np.asarray(ids, dtype=float)
+    if vgs.shape != ids.shape or len(vgs) < 20 or np.any(np.diff(vgs) <= 0) or not np.all(np.isfinite(ids)):
+        raise ModelError("the gate sweep is not a rising table of at least 20 points")
+    if not current > 0:
+        raise ModelError(f"no gate amplitude balances {current:.3g} A")
+    log_ids = np.log(np.maximum(ids, 1e-30))
+
+    def excess(amplitude):
+        average = np.mean(np.exp(np.interp(amplitude * np.cos(THETA), vgs, log_ids)))
+        return np.log(average) - np.log(current)
+
+    if excess(0.0) >= 0:
+        return 0.0
+    high = float(vgs[-1])
+    if excess(high) < 0:
+        raise ModelError(f"{current:.3g} A is not reached at 0 V of gate DC within the {high:.2f} V sweep")
+    return float(optimize.brentq(excess, 0.0, high, xtol=1e-6))
 
 
 def lowest_holding_code(oscillator, hold=HOLD_AMPLITUDE):

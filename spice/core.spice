@@ -1,8 +1,8 @@
 .subckt gatxo_core xin xout vref nbias vdd vss
 
 * class-c core transistor
-* w/l 1/4 gives 250 kohm at ff/70 C and full code, wider sinks the class-c gate dc below 0 V
-XM1 xout gate vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* narrow, so the class-c gate dc reaches 0 V only above 340 mV at the settled current at ff/70 C
+XM1 xout gate vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate coupling, 20 pF keeps the bias-loop margin at low codes
 * top plate on the gate, so the bottom plate's substrate capacitance loads xin instead

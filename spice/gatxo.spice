@@ -1,8 +1,8 @@
-.subckt gatxo vdd vss xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0
+.subckt gatxo vdd vss xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid
 
 * oscillator
 Xcore xin xout vref nbias vdd vss gatxo_core
-Xdac xout iref pbias nbias code4 code3 code2 code1 code0 vdd vss gatxo_dac
+Xdac xout iref pbias nbias code4 code3 code2 code1 code0 vdd vss valid gatxo_dac
 
 * amplitude detection, off after calibration
 Xladder vref tap det_en vdd vss gatxo_ladder
@@ -24,7 +24,7 @@ Cw_det_en det_en vss 20f
 + vdd_logic code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in logic_rst_n
 
 * analog blocks, and the latches and header that hold the result once the logic is off
-Xanalog vdd vss xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 gatxo
+Xanalog vdd vss xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 clk_valid gatxo
 Xhold vdd vss vdd_logic por_n code_in4 code_in3 code_in2 code_in1 code_in0 valid_in done_in
 + code4 code3 code2 code1 code0 clk_valid cal_done det_en logic_rst_n gatxo_hold
 

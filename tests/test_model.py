@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -262,3 +263,103 @@ def test_search_with_hysteresis_ends_lower():
 def test_search_release_above_the_trip_fails():
     with pytest.raises(gm.ModelError, match="release"):
         gm.search(oscillator(), 0.25e-6, trip=0.315, release=0.320)
+
+
+# square law from 0 V, where a cosine on a 0 V gate DC carries beta*A^2/4
+SQUARE_VGS = np.linspace(-0.5, 1.0, 1501)
+SQUARE_IDS = 1e-5 * np.maximum(SQUARE_VGS, 0.0)**2
+
+
+def test_gate_dc_zero_amplitude_of_a_square_law_device():
+    assert gm.gate_dc_zero_amplitude(SQUARE_VGS, SQUARE_IDS, 100e-9) == pytest.approx(0.200, rel=1e-2)
+    assert gm.gate_dc_zero_amplitude(SQUARE_VGS, SQUARE_IDS, 400e-9) == pytest.approx(0.400, rel=1e-2)
+
+
+def test_gate_dc_zero_amplitude_is_zero_for_a_device_on_at_0v():
+    assert gm.gate_dc_zero_amplitude(SQUARE_VGS, SQUARE_IDS + 1e-6, 100e-9) == 0.0
+
+
+@pytest.mark.parametrize("vgs, ids, current", [
+    (SQUARE_VGS, SQUARE_IDS, 0.0),
+    (SQUARE_VGS, SQUARE_IDS, 1e-3),
+    (SQUARE_VGS[::-1], SQUARE_IDS, 100e-9),
+    (SQUARE_VGS[:10], SQUARE_IDS[:10], 100e-9),
+    (SQUARE_VGS, np.where(SQUARE_VGS > 0.5, np.nan, SQUARE_IDS), 100e-9),
+])
+def test_gate_dc_zero_amplitude_rejects_bad_input(vgs, ids, current):
+    with pytest.raises(gm.ModelError):
+        gm.gate_dc_zero_amplitude(vgs, ids, current)
+
+
+def boosted(units=48, lsb=8.46e-9):
+    osc = oscillator(lsb=lsb)
+    osc.dac_current[gm.BOOST] = (31 + units) * lsb
+    osc.shift[gm.BOOST] = osc.shift[31]
+    return osc
+
+
+def test_search_waits_for_the_trip_in_the_boost_state():
+    plain = gm.search(oscillator(), 0.25e-6, trip=0.315, min_code=12)
+    osc = boosted()
+    fast = gm.search(osc, 0.25e-6, trip=0.315, min_code=12)
+    assert fast.t_trip == pytest.approx(osc.time_to(gm.BOOST, 0.25e-6, 0.315), rel=1e-9)
+    assert fast.t_trip < 0.9 * plain.t_trip
+    assert fast.t_valid == pytest.approx(fast.t_trip + 258 * gm.PERIOD, rel=1e-9)
+    # the first step after valid is to code 30, with the boost off
+    assert fast.steps[1][1] == 30
+
+
+def test_net_rneg_takes_off_the_loss():
+    osc = boosted()
+    assert osc.net_rneg(31) == pytest.approx(osc.small_signal_rneg(31) - 25e3, rel=1e-9)
+    assert osc.net_rneg(gm.BOOST) > osc.net_rneg(31) > osc.net_rneg(20)
+
+
+def test_m1_parameters_are_read_once():
+    text = "* core\nXM1 xout gate vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u\n"
+    assert bench.m1_parameters(text) == "w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u"
+    assert "sg13_lv_nmos w=0.5u l=4u" in bench.sweep_deck("h", bench.m1_parameters(text))
+    with pytest.raises(xo.MeasurementError):
+        bench.m1_parameters(text * 2)
+    with pytest.raises(xo.MeasurementError):
+        bench.m1_parameters("XM1 xout gate vss vss sg13_lv_nmos l=4u\n")
+
+
+RNEG_LOG = """transistor_drain boost 0.5312
+transistor_rneg boost 4.51e+05
+transistor_drain full 0.5288
+transistor_rneg full 2.63e+05
+transistor_drain full_detector_off 0.5287
+transistor_rneg full_detector_off 2.645e+05
+"""
+
+
+def test_transistor_rneg_is_parsed_per_state():
+    found = bench.parse_rneg(RNEG_LOG)
+    assert found["boost"] == pytest.approx((0.5312, 4.51e5))
+    assert found["full_detector_off"][1] - found["full"][1] == pytest.approx(1.5e3)
+
+
+@pytest.mark.parametrize("log", [RNEG_LOG.replace("transistor_rneg full 2.63e+05\n", ""),
+                                 RNEG_LOG.replace("4.51e+05", "nan-ish")])
+def test_transistor_rneg_with_a_missing_or_garbled_state_fails(log):
+    with pytest.raises(xo.MeasurementError):
+        bench.parse_rneg(log)
+
+
+def test_rneg_deck_states():
+    deck = bench.rneg_deck("h", "n", 1.2)
+    assert "Xvalid valid 0 level v={(1-boost)*vdd}" in deck
+    assert "Xen det_en 0 level v={detector*vdd}" in deck
+    runs = re.findall(r"alterparam boost = (\d)\nalterparam detector = (\d)", deck)
+    assert runs == [("1", "1"), ("0", "1"), ("0", "0")]
+
+
+def test_operating_points_need_a_boost_above_full_code():
+    log = (CASES / "model_operating.log").read_text()
+    cut = "\n".join(line for line in log.splitlines() if not line.startswith("operating_boost "))
+    with pytest.raises(xo.MeasurementError, match="boost"):
+        bench.parse_operating(cut)
+    weak = re.sub(r"^operating_boost \S+", "operating_boost 1e-07", log, flags=re.M)
+    with pytest.raises(xo.MeasurementError, match="boost"):
+        bench.parse_operating(weak)
