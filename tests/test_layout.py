@@ -50,8 +50,9 @@ def test_ring_is_dummies():
 
 def test_present_table_is_the_schematic_dac():
     scope = placement()
-    assert scope["GROUPS"] == [("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16)]
+    assert scope["GROUPS"] == [("g0", 1), ("g1", 2), ("g2", 4), ("g3", 8), ("g4", 16), ("gb", 48)]
     assert scope["array_shape"](31) == (5, 7)
+    assert scope["array_shape"](79) == (9, 9)
 
 
 def test_two_odd_groups_are_refused():
