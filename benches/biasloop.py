@@ -171,6 +171,43 @@ def phase_margin(frequency, loop):
     return min(margins)
 
 
+def first_solution(make_deck, seeds, folder, name, accept):
+    """What accept(log, folder) returns for the first seed whose run it accepts.
+
+    accept raises MeasurementError for a run that must not be used; the error of every seed
+    is reported when none is accepted.
+    """
+    failures = []
+    for index, seed in enumerate(seeds):
+        attempt = Path(folder) / f"seed_{index}"
+        try:
+            return accept(xo.run_ngspice(make_deck(seed), attempt, name), attempt)
+        except xo.MeasurementError as err:
+            failures.append(f"seed {index}: {err}")
+    raise xo.MeasurementError("; ".join(failures))
+
+
+def closed_state(log, folder):
+    return read_operating_point(folder / "op.txt")
+
+
+def broken_state(code):
+    def accept(log, folder):
+        values = read_operating_point(folder / "op.txt")
+        rest_state(log, values, code)
+        return values
+    return accept
+
+
+def loop_transmission(code):
+    def accept(log, folder):
+        if "transient op" in log.lower():
+            raise xo.MeasurementError(f"code {code}: the ac analysis fell back to a transient operating point")
+        frequency, wave = xo.read_wrdata(folder / "loop.dat", ["real", "imag"])
+        return frequency, wave["real"] + 1j * wave["imag"]
+    return accept
+
+
 def main():
     corner = preload.Corner()
     netlist = corner.folder / "broken.spice"
@@ -179,24 +216,20 @@ def main():
 
     # codes in the search's order, each seeded with the rest state of the code above and then
     # with its own closed loop's; from a zero start Newton, gmin and source stepping failed at
-    # some codes with the detector on
+    # some codes with the detector on, and from the code above's seed Newton diverged at others
+    # (code 25 at tt with the drain servo), so each solve falls back to a zero start
     margins, crossings, rest = {}, {}, ""
     for code in range(31, MIN_CODE - 1, -1):
         folder = corner.folder / f"code_{code}"
-        xo.run_ngspice(deck(corner, corner.netlist, code, rest, analysis="rest"), folder / "rest", "rest")
-        closed = read_operating_point(folder / "rest" / "op.txt")
+        closed = first_solution(lambda seed: deck(corner, corner.netlist, code, seed, analysis="rest"),
+                                [rest, ""] if rest else [""], folder / "rest", "rest", closed_state)
         rest = nodeset(closed)
         seed = rest + f"\n.nodeset v(xdut.xcore.m1g)={closed['xdut.xcore.gate']:.9g}"
-        log = xo.run_ngspice(deck(corner, netlist, code, seed), folder, "op")
-        values = read_operating_point(folder / "op.txt")
-        rest_state(log, values, code)
-        seed = nodeset(values)
-        log = xo.run_ngspice(deck(corner, netlist, code, seed, analysis="ac"), folder, "run")
-        if "transient op" in log.lower():
-            raise xo.MeasurementError(f"code {code}: the ac analysis fell back to a transient operating point")
-
-        frequency, wave = xo.read_wrdata(folder / "loop.dat", ["real", "imag"])
-        margin, crossing = phase_margin(frequency, wave["real"] + 1j * wave["imag"])
+        values = first_solution(lambda seed: deck(corner, netlist, code, seed), [seed, ""], folder / "op", "op",
+                                broken_state(code))
+        frequency, loop = first_solution(lambda seed: deck(corner, netlist, code, seed, analysis="ac"),
+                                         [nodeset(values), ""], folder / "ac", "run", loop_transmission(code))
+        margin, crossing = phase_margin(frequency, loop)
         if crossing > NEAR_CRYSTAL_HZ:
             raise xo.MeasurementError(f"code {code}: crossing at {crossing:.0f} Hz, near the crystal")
         margins[code], crossings[code] = margin, crossing

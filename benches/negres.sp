@@ -27,6 +27,10 @@ Xpins xin xout 0 pins
 C0 xin xout 1.5p
 Itest xout xin dc 0 ac 1
 
+* the drain servo holds the drain near 0.53 V at every corner; with a 0.5 um M1, Newton, gmin and
+* source stepping failed from a zero start at tt and ss_1p08v_0c, and the transient fallback then
+* measured a drain that was not at rest, so the drain and its filter start at their target
+.nodeset v(xout)=0.53 v(xdut.xcore.filt)=0.53
 * with the detector enabled gmin and source stepping meet a singular matrix on the rhigh lines and
 * can fall back to a pseudo-transient point that is not at rest; smaller pivot thresholds avoid that,
 * and a point still not at rest is solved again with other thresholds

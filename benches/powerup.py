@@ -13,19 +13,20 @@ RAMP = 100e-6
 STOP = 30e-3
 STEP = 1e-6
 TOLERANCE = 10e-3
-SAVED = ["xout", "gate", "shift", "xin", "follower", "shifter", "m1"]
+# the servo's supply current is the sum of its pmos devices on vdd
+SERVO_PMOS = ["XPA", "XPO", "XPB", "XPC", "XXP", "XXD", "XBM"]
+SAVED = ["xout", "gate", "shift", "xin", "follower", "m1"] + [name.lower() for name in SERVO_PMOS]
 
 
 def device_currents(corner):
-    """Probes of the followers' and M1's drain currents."""
+    """Probes of the follower's, M1's and the servo's pmos drain currents, as SAVED lists them."""
     return [xo.device_probe(corner.netlist, preload.CORE, "gatxo_core", "XF1", "xdut.xcore"),
-            xo.device_probe(corner.netlist, preload.CORE, "gatxo_core", "XF2", "xdut.xcore"),
-            preload.m1_probe(corner.netlist)]
+            preload.m1_probe(corner.netlist)] + [
+        xo.device_probe(corner.netlist, preload.CORE, "gatxo_core", name, "xdut.xcore") for name in SERVO_PMOS]
 
 
 def saved_probes(corner):
-    return ["v(xout)", "v(xdut.xcore.gate)", "v(xdut.xcore.lsout)", "v(xin)"] + \
-        device_currents(corner)
+    return ["v(xout)", "v(xdut.xcore.gate)", "v(xdut.xcore.lsout)", "v(xin)"] + device_currents(corner)
 
 
 def deck(corner):
@@ -108,13 +109,15 @@ def main():
     print(f"settle_ms = {xo.worst(list(times.values()), 'max') * 1e3:.3f}")
 
     end = time[-1]
-    for name in ("follower", "shifter", "m1"):
-        print(f"{name}_na = {xo.average(time, wave[name], end - xo.PERIOD, end) * 1e9:.3f}")
+    wave["servo"] = sum(np.abs(wave[name]) for name in SERVO_PMOS)
+    currents = {name: xo.average(time, wave[name], end - xo.PERIOD, end) for name in ("follower", "servo", "m1")}
+    for name, value in currents.items():
+        print(f"{name}_na = {value * 1e9:.3f}")
+    print(f"follower_and_servo_na = {(currents['follower'] + currents['servo']) * 1e9:.3f}")
     swing = np.ptp(wave["xin"][time >= end - xo.PERIOD])
     print(f"xin_swing_mv = {swing * 1e3:.3f}")
 
-    idle = [name for name in ("follower", "shifter", "m1")
-            if xo.average(time, wave[name], end - xo.PERIOD, end) < 0.1e-9]
+    idle = [name for name, value in currents.items() if value < 0.1e-9]
     if idle:
         raise xo.MeasurementError(f"no current in {', '.join(idle)} after the ramp")
 

@@ -1,7 +1,8 @@
 """Settled-code bench: the code, growth at 250 mV, decay at 400 mV and I1/I0 at 300 mV.
 
 The code comes from the model's search at the corner, with the rising trip of the transistor
-detector measured first.
+detector measured first. The drain's DC, trough and crest are printed at both preloads and
+at the trip at full code.
 """
 
 import os
@@ -12,15 +13,51 @@ import preload
 import trip
 import xo
 
-SETTLE_CYCLES = 120
+# a preload leaves the gate dc at its rest level, and the class-c drop must then pass through
+# r_b with lsout at its floor; the window starts only once every cycle mean of the drain has
+# stayed within 5 mV of the rest value, and a run that has not settled by SETTLE_CYCLES is
+# repeated once with a longer lead
+SETTLE_CYCLES = 200
+LONGEST_SETTLE = 500
 MEASURE_CYCLES = 100
+DRAIN_TOLERANCE = 5e-3
+
+
+def settle_lead(settled, lead, longest=LONGEST_SETTLE):
+    """Lead for a repeated run, 100 cycles past where the drain settled, or None if it would exceed longest."""
+    lead = max(lead, 100 * (settled // 100 + 2))
+    return lead if lead <= longest else None
 
 
 def envelope_run(corner, name, code, amplitude, per_volt, measure):
-    time, wave = preload.run(corner, name, code, amplitude / per_volt, SETTLE_CYCLES + measure + 1)
-    start = SETTLE_CYCLES * xo.PERIOD
+    lead = SETTLE_CYCLES
+    while True:
+        time, wave = preload.run(corner, name, code, amplitude / per_volt, lead + measure + 1)
+        start = lead * xo.PERIOD
+        settled = xo.settled_cycle(time, wave["xout"], start, measure, DRAIN_TOLERANCE)
+        if settled <= lead:
+            break
+        longer = settle_lead(settled, lead)
+        if longer is None or lead > SETTLE_CYCLES:
+            raise xo.MeasurementError(f"{name}: the drain is still more than {DRAIN_TOLERANCE * 1e3:.0f} mV off "
+                                      f"its rest value at cycle {settled}, after {lead} settling cycles")
+        print(f"drain_unsettled_cycle_{name} = {settled}")
+        lead = longer
+    print(f"drain_settled_cycle_{name} = {settled}")
+    print(f"settle_cycles_{name} = {lead}")
     change, mean = xo.envelope_change(time, wave["gate"], start, measure)
     return change, mean, time, wave, start
+
+
+def print_levels(label, time, wave, start, cycles):
+    stop = start + cycles * xo.PERIOD
+    trough, crest = xo.extremes(time, wave["xout"], start, cycles)
+    print(f"drain_{label}_v = {xo.average(time, wave['xout'], start, stop):.4f}")
+    print(f"drain_trough_{label}_v = {trough:.4f}")
+    print(f"drain_crest_{label}_v = {crest:.4f}")
+    print(f"gate_dc_{label}_v = {xo.average(time, wave['gate'], start, stop):.4f}")
+    print(f"shift_{label}_v = {xo.average(time, wave['shift'], start, stop):.4f}")
+    return trough, crest
 
 
 def main():
@@ -44,16 +81,12 @@ def main():
     growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES)
     print(f"gate_250_mv = {mean * 1e3:.2f}")
     print(f"growth_250_uv = {growth * 1e6:.3f}")
-    stop = start + MEASURE_CYCLES * xo.PERIOD
-    print(f"shift_250_v = {xo.average(time, wave['shift'], start, stop):.4f}")
-    print(f"drain_250_v = {xo.average(time, wave['xout'], start, stop):.4f}")
+    print_levels("250", time, wave, start, MEASURE_CYCLES)
 
     change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES)
     print(f"gate_400_mv = {mean * 1e3:.2f}")
     print(f"decay_400_uv = {-change * 1e6:.3f}")
-    stop = start + MEASURE_CYCLES * xo.PERIOD
-    print(f"shift_400_v = {xo.average(time, wave['shift'], start, stop):.4f}")
-    print(f"drain_400_v = {xo.average(time, wave['xout'], start, stop):.4f}")
+    print_levels("400", time, wave, start, MEASURE_CYCLES)
 
     _, mean, time, wave, start = envelope_run(corner, "drive_300", code, 0.300, per_volt, 20)
     print(f"gate_300_mv = {mean * 1e3:.2f}")
@@ -61,6 +94,12 @@ def main():
     i0, i1 = xo.fundamental_and_dc(time, wave["m1"], start, 20)
     print(f"core_i0_na = {i0 * 1e9:.2f}")
     print(f"core_i1_na = {i1 * 1e9:.2f}")
+
+    # drain headroom at the first trip, where the dac is still at full code
+    _, mean, time, wave, start = envelope_run(corner, "trip_31", 31, trip_gate, per_volt, 20)
+    print(f"gate_trip_mv = {mean * 1e3:.2f}")
+    _, crest = print_levels("trip", time, wave, start, 20)
+    print(f"crest_below_vdd_trip_v = {corner.vdd - crest:.4f}")
 
 
 if __name__ == "__main__":

@@ -101,6 +101,25 @@ def average(time, value, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
+def settled_cycle(time, value, start, cycles, tolerance, period=PERIOD):
+    """First whole cycle of the run from which every cycle mean up to the window's end lies within
+    tolerance of the mean over the window's last tenth."""
+    stop = _window(time, start, cycles, period)
+    reference = average(time, value, stop - max(1, cycles // 10) * period, stop)
+    count = int(round((stop - time[0]) / period))
+    ends = time[0] + period * np.arange(1, count + 1)
+    means = np.array([average(time, value, end - period, end) for end in ends])
+    outside = np.nonzero(np.abs(means - reference) > tolerance)[0]
+    return 0 if len(outside) == 0 else int(outside[-1]) + 1
+
+
+def extremes(time, value, start, cycles, period=PERIOD):
+    """Lowest and highest value over whole cycles from start."""
+    stop = _window(time, start, cycles, period)
+    keep = (time >= start) & (time <= stop)
+    return float(np.min(value[keep])), float(np.max(value[keep]))
+
+
 def crossings(time, value, level, rising):
     above = value > level
     index = np.nonzero(above[1:] != above[:-1])[0]

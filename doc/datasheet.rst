@@ -3,7 +3,7 @@ GATXO datasheet
 
 GATXO is a 32.768 kHz Pierce crystal oscillator for the always-on timer domain on IHP SG13G2.
 A single sg13_lv_nmos (M1) drives the crystal in class C.
-Its drain current comes from a 5-bit PMOS current DAC, and its gate is capacitor-coupled to xin and biased through a 60 Mohm rhigh line from a follower copy of the filtered drain.
+Its drain current comes from a 5-bit PMOS current DAC, and its gate is capacitor-coupled to xin and biased through a 60 Mohm rhigh line from a follower copy of the filtered drain, AC-coupled, whose DC a slow servo sets so that the drain sits near 0.53 V.
 As the amplitude grows, the gate's dc level sinks below the device's turn-on, so M1 conducts only near the crystal's peaks and the drain current sets the amplitude.
 
 At every power-up a search lowers the DAC code from 31 until the detected amplitude falls below the trip, then switches off the detector, comparator and ladder, latches the result and switches off its own supply.
@@ -54,7 +54,7 @@ Characteristics
 
 The measured figures, with their corners, sources and the run that made them, are listed under Results in the README.
 After calibration the DAC draws most of the current, about 8.5 nA a code step at tt (dac bench); the squarer draws 13 nA at tt (duty bench), and the detector, comparator and ladder are off.
-The design values of the other legs are 8 nA for the iref diode, 2 nA for the nbias leg and five 2 nA sinks in the level shift.
+The design values of the other legs are 8 nA for the iref diode, 2 nA for the nbias leg, and 3.0 nA at tt for the drain follower and servo together (powerup bench, schematic).
 The whole circuit draws 190.8 nA after calibration at code 18 at tt (system bench, schematic), of which 6 pA is the off current of the logic's header.
 A search step disturbs clk_out: the step from code 31 to 30 changed one period by 5.7 ns at tt (system bench, schematic).
 
@@ -62,7 +62,7 @@ Limitations
 -----------
 
 The circuit is judged on the schematic; no layout has been drawn or extracted.
-The follower level shift stacks three threshold voltages, so the drain level at the first trip spreads by about 0.38 V over the corners.
-At ss_1p08v_0c the DAC units leave saturation at the small-signal operating point, and at ff_1p32v_70c the full-code amplitude stays below the trip, so the model's first trip comes after the 2^15-cycle timeout at both corners and the search ends at MIN_CODE there.
+The drain servo holds the drain at rest at 0.529 to 0.530 V at every corner (negres bench, schematic).
+The model's search still ends at MIN_CODE at ss_1p08v_0c with the servo (settle bench, schematic), and ff_1p32v_70c has not been rerun with it. The DAC's start-up boost group is not built yet.
 The bias-loop margin is shown at ff_1p32v_70c only, because ngspice finds no DC operating point at some codes at tt and ss_1p08v_0c with the detector enabled.
 The period jitter figure is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient runs.

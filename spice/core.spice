@@ -48,7 +48,7 @@ XRrx13 rx_13 rx_14 vss rhigh w=0.5u l=39.365u b=15
 XRrx14 rx_14 rx_15 vss rhigh w=0.5u l=39.365u b=15
 XRrx15 rx_15 xin vss rhigh w=0.5u l=39.365u b=15
 
-* drain filter, 10.2 mm of rhigh and 1 pF ahead of the followers
+* drain filter, 10.2 mm of rhigh and 1 pF ahead of the follower and the servo
 * the class-c gate dc sits near 0.1 V, so a full copy of the drain swing would clip at the follower
 * sinks and pull the drain dc down by 0.07 V; only the bias loop's band passes (8 times down at 32 kHz)
 XRf0 xout rf_1 vss rhigh w=0.5u l=39.365u b=15
@@ -69,16 +69,45 @@ XRf14 rf_14 rf_15 vss rhigh w=0.5u l=39.365u b=15
 XRf15 rf_15 filt vss rhigh w=0.5u l=39.365u b=15
 XCf filt vss cap_cmim w=26u l=26u
 
-* level shift, two nmos followers copying the drain about 0.55 V lower
-XF1 vdd filt ls1 vss sg13_lv_nmos w=0.15u l=40u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XS1a ls1 nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS1b ls1 nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF2 vdd ls1 lsout vss sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XS2a lsout nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2b lsout nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2c lsout nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fast path, follower copy of the filtered drain coupled to lsout
+* long and narrow, about 50 fF on filt
+XF1 vdd filt copy vss sg13_lv_nmos w=0.15u l=40u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* one nbias unit, 2 nA
+XS1 copy nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 5 pF, so the servo's zero gm/c_s stays near 200 Hz
+XCs copy lsout cap_cmim w=57.7u l=57.7u
 
-* pull-down in phase with the gate, so the rb line's falling half is driven too
-* a thirtieth of m1, so its class-c share stays near 4 nA at the settled code
-XS2g lsout gate vss vss sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* drain servo, ota from filt against vref driving lsout
+* tail a fifth of an nbias unit keeps gm below 7 nS at 0 C
+XT tail nbias vss vss sg13_hv_nmos w=1u l=26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 5:1 pair, the drain settles n*ut*ln(5) (about 70 mV) below vref
+XIP pa filt tail vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XIN pb vref tail vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* thick-oxide mirrors, thin minimum-length ones leak as much as they carry at ff/70 C
+* l=0.9 um sets the dc gain near 100, longer ones put the servo pole below 0.2 Hz
+XPA pa pa vdd vdd sg13_hv_pmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPO lsout pa vdd vdd sg13_hv_pmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPB pb pb vdd vdd sg13_hv_pmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPC nc pb vdd vdd sg13_hv_pmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNC nc nc vss vss sg13_hv_nmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNO lsout nc vss vss sg13_hv_nmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* slew boost, sink on lsout while the drain is low
+* the tail alone cannot hold the gate against the xin ramp at power-up or lower the gate dc after a
+* preload; xlow takes the excess of i2/4 (vref side) over i1 (filt side), about 50 mV below the
+* target, and sits a few mV below vdd at rest
+XXP xlow pa vdd vdd sg13_hv_pmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* four times the mirror's length, i2/4 and 50 pA at rest
+XXN xlow nc vss vss sg13_hv_nmos w=1u l=3.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XXD xlow xlow vdd vdd sg13_hv_pmos w=1u l=0.9u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gain 10, then 4 in xbs
+XBM boost xlow vdd vdd sg13_hv_pmos w=10u l=0.9u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XBD boost boost vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dead zone of 0.13 nA, because xxd leaks about 1 pA at ff/70 C at rest, which the gain of 40
+* would turn into a 70 pA sink and an 11 mV drain offset
+XBK boost nbias vss vss sg13_hv_nmos w=0.3u l=26u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XBS lsout boost boost_limit vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* two nbias units bound the sink at 4 nA; unbounded, newton failed from a zero start
+XBL1 boost_limit nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBL2 boost_limit nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends gatxo_core

@@ -141,3 +141,42 @@ def test_broken_netlist_needs_m1_once():
     assert "x0 xout m1g vss vss" in biasloop.broken_netlist(extracted, "x0").lower()
     with pytest.raises(xo.MeasurementError):
         biasloop.broken_netlist(text.replace("XM1", "XM2"))
+
+
+def fake_runs(monkeypatch, outcomes):
+    """Each run writes the op of its outcome, or fails like a diverged Newton when it is None."""
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        outcome = outcomes[len(decks) - 1]
+        if outcome is None:
+            raise xo.MeasurementError("ngspice failed: Transient op failed, timestep too small")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "op.txt").write_text(outcome[1])
+        return outcome[0]
+    monkeypatch.setattr(xo, "run_ngspice", run)
+    return decks
+
+
+def test_first_solution_falls_back_to_the_next_seed(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [None, ("", "xdut.xcore.gate = 0.25\nxdut.xcore.m1g = 0.25\n")])
+    values = biasloop.first_solution(lambda seed: f"deck {seed}", ["above", ""], tmp_path, "op",
+                                     biasloop.broken_state(25))
+    assert values["xdut.xcore.gate"] == pytest.approx(0.25)
+    assert decks == ["deck above", "deck "]
+
+
+def test_first_solution_keeps_the_first_accepted_seed(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [("", "xdut.xcore.gate = 0.25\nxdut.xcore.m1g = 0.25\n"),
+                                    ("", "xdut.xcore.gate = 0.30\nxdut.xcore.m1g = 0.30\n")])
+    values = biasloop.first_solution(lambda seed: seed, ["above", ""], tmp_path, "op", biasloop.broken_state(25))
+    assert values["xdut.xcore.gate"] == pytest.approx(0.25)
+    assert len(decks) == 1
+
+
+def test_first_solution_refuses_a_transient_op_at_every_seed(monkeypatch, tmp_path):
+    fallback = ("Note: Transient op started\n", "xdut.xcore.gate = 0.25\nxdut.xcore.m1g = 0.25\n")
+    fake_runs(monkeypatch, [fallback, None])
+    with pytest.raises(xo.MeasurementError, match="seed 0: .*transient.*seed 1"):
+        biasloop.first_solution(lambda seed: seed, ["above", ""], tmp_path, "op", biasloop.broken_state(25))

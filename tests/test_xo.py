@@ -197,3 +197,56 @@ def test_device_probe_refuses_an_ambiguous_or_missing_device(tmp_path):
         xo.device_probe(schematic, schematic, "other", "xm1", "xdut.x1")
     with pytest.raises(xo.MeasurementError):
         xo.device_probe(tmp_path / "missing.spice", schematic, "cell", "xm1", "xdut.x1")
+
+
+def drifting_drain(cycles, tau_cycles, step, points=200):
+    time = np.arange(cycles * points + 1) * PERIOD / points
+    level = 0.53 - step * np.exp(-time / (tau_cycles * PERIOD))
+    return time, level + 0.4 * np.sin(2 * np.pi * time / PERIOD)
+
+
+def test_settled_cycle_of_an_exponential_approach():
+    # 0.2 V decaying over 20 cycles is within 5 mV after 20 * ln(40) = 73.8 cycles
+    time, value = drifting_drain(200, 20, 0.2)
+    assert xo.settled_cycle(time, value, 100 * PERIOD, 100, 5e-3) == 74
+
+
+def test_settled_cycle_of_a_rising_and_a_falling_drain():
+    time, value = drifting_drain(200, 40, -0.2)
+    rising = xo.settled_cycle(time, value, 100 * PERIOD, 100, 5e-3)
+    time, value = drifting_drain(200, 40, 0.2)
+    falling = xo.settled_cycle(time, value, 100 * PERIOD, 100, 5e-3)
+    # still moving in the window: the last tenth sits 1.6 mV off the end, so 40 * ln(0.2 / 6.6 mV)
+    assert rising == falling
+    assert 135 <= rising <= 138
+
+
+def test_settled_cycle_of_a_drain_at_rest_is_zero():
+    time, value = drifting_drain(200, 20, 0.0)
+    assert xo.settled_cycle(time, value, 100 * PERIOD, 100, 5e-3) == 0
+
+
+def test_settled_cycle_outside_the_run_fails():
+    time, value = drifting_drain(150, 20, 0.2)
+    with pytest.raises(xo.MeasurementError):
+        xo.settled_cycle(time, value, 100 * PERIOD, 100, 5e-3)
+
+
+def test_extremes_of_a_known_sine():
+    time, value = sine(0.4, offset=0.53)
+    trough, crest = xo.extremes(time, value, 2 * PERIOD, 10)
+    assert trough == pytest.approx(0.13, abs=1e-4)
+    assert crest == pytest.approx(0.93, abs=1e-4)
+
+
+def test_extremes_see_a_dip_only_inside_the_window():
+    time, value = sine(0.2, offset=0.53)
+    value = np.where((time > 3.5 * PERIOD) & (time < 3.6 * PERIOD), 0.01, value)
+    assert xo.extremes(time, value, 2 * PERIOD, 5)[0] == pytest.approx(0.01)
+    assert xo.extremes(time, value, 5 * PERIOD, 5)[0] == pytest.approx(0.33, abs=1e-4)
+
+
+def test_extremes_outside_the_run_fail():
+    time, value = sine(0.2, cycles=5)
+    with pytest.raises(xo.MeasurementError):
+        xo.extremes(time, value, 2 * PERIOD, 4)

@@ -2,7 +2,7 @@
 
 GATXO is a 32.768 kHz Pierce crystal oscillator for the always-on timer domain of an application processor on IHP SG13G2.
 After start-up it is meant to draw at most 200 nA from 1.2 V, and it calibrates its own drive at every power-up.
-The core transistor runs in class C: its drain current comes from a 5-bit PMOS current DAC, and its gate is capacitor-coupled to the crystal and biased through a long rhigh line from a source-follower copy of its drain.
+The core transistor runs in class C: its drain current comes from a 5-bit PMOS current DAC, and its gate is capacitor-coupled to the crystal and biased through a long rhigh line from a follower copy of its drain, whose DC a slow servo sets so that the drain sits near 0.53 V.
 As the amplitude grows, the gate's dc level sinks and the device conducts only near the peaks, which gives more fundamental current per unit of dc current and limits the amplitude.
 A peak detector, a comparator and a threshold ladder measure the amplitude once, while a search in SystemVerilog lowers the DAC code until the amplitude falls below the target, and then switches them off.
 
@@ -13,7 +13,8 @@ A peak detector, a comparator and a threshold ladder measure the amplitude once,
  12 pF + pad   [Cc 20p]                               │   12 pF + pad
                  │ gate                               │
                  ├───[M1]─────────────────────────────┤
-                 └──[R_b 60M]── level shift ◄─[R_f 30M, 1p]┘  (nmos follower copy of the drain)
+                 └──[R_b 60M]── lsout ─┬─[C_s 5p]── follower ◄─[R_f 30M, 1p]┘  (AC copy of the drain)
+                                       └──────────── servo ◄── filt, vref     (drain DC held near 0.53 V)
  xin ── detector (PMOS negative-peak follower, hold cap) ──┐
  ladder tap ── replica follower ───────────────────────────┴─ comparator ─ det ─► search logic
  xin, vref ── squarer ── clk_out (100 fF) ─► search logic
@@ -83,7 +84,7 @@ The logic draws nothing in the whole-circuit bench while it is co-simulated; aft
 
 | block | file | contents |
 |---|---|---|
-| core | spice/core.spice | M1, Cc, gate line R_b, xin line R_x, drain filter R_f, level shift |
+| core | spice/core.spice | M1, Cc, gate line R_b, xin line R_x, drain filter R_f, follower and C_s, drain servo |
 | dac | spice/dac.spice | iref diode, 31 gate-switched unit PMOS in binary groups, bias legs |
 | detector | spice/detector.spice | PMOS negative-peak follower on xin with hold capacitor, replica on the ladder tap |
 | comparator | spice/comparator.spice | continuous-time comparator, hold against replica |
