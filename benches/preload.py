@@ -15,6 +15,9 @@ RETRY_POINTS = (POINTS_PER_CYCLE, 290, 330)
 # nA currents need a tighter abstol, and the default one stalls the step at logic edges
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-18 num_threads=1"
 SAVED = ["xin", "xout", "gate", "shift", "m1"]
+# the drain servo's target and the lowest level that its output reaches
+DRAIN_TARGET = 0.53
+LSOUT_FLOOR = 0.01
 CORE = ROOT / "spice" / "core.spice"
 
 
@@ -45,7 +48,18 @@ def code_levels(code, vdd):
                      for bit in range(4, -1, -1))
 
 
-def deck(corner, code, vcm, cycles, det_en=0, points=POINTS_PER_CYCLE):
+def bias_preload(gate_dc, drain=DRAIN_TARGET, floor=LSOUT_FLOOR):
+    """.ic line that starts the gate, lsout and the drain at their class-C levels.
+
+    The R_b line carries no dc, so the gate and lsout start together, no lower than the servo's
+    floor; the drain and its filter start at the servo's target.
+    """
+    level = max(gate_dc, floor)
+    return (f".ic v(xdut.xcore.gate)={level:.4f} v(xdut.xcore.lsout)={level:.4f} "
+            f"v(xout)={drain:.4f} v(xdut.xcore.filt)={drain:.4f}")
+
+
+def deck(corner, code, vcm, cycles, det_en=0, points=POINTS_PER_CYCLE, initial=""):
     step = xo.PERIOD / points
     stop = (cycles + 0.5) * xo.PERIOD
     saved = " ".join(probes(corner))
@@ -68,6 +82,7 @@ Cclk clk_out 0 100f
 Cdet det 0 5f
 Xpins xin xout 0 pins
 Xxtal xin xout xtal_kick vcm={vcm:.6g}
+{initial}
 
 {OPTIONS}
 .save {saved}
@@ -80,9 +95,10 @@ wrdata run.dat {saved}
 """
 
 
-def run(corner, name, code, vcm, cycles, det_en=0):
+def run(corner, name, code, vcm, cycles, det_en=0, initial=""):
     folder = corner.folder / name
-    xo.run_stepped(lambda points: deck(corner, code, vcm, cycles, det_en, points), RETRY_POINTS, folder, "run")
+    xo.run_stepped(lambda points: deck(corner, code, vcm, cycles, det_en, points, initial), RETRY_POINTS,
+                   folder, "run")
     return xo.read_wrdata(folder / "run.dat", SAVED)
 
 

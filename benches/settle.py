@@ -13,11 +13,12 @@ import preload
 import trip
 import xo
 
-# a preload leaves the gate dc at its rest level, and the class-c drop must then pass through
-# r_b with lsout at its floor; the window starts only once every cycle mean of the drain has
-# stayed within 5 mV of the rest value, and a run that has not settled by SETTLE_CYCLES is
-# repeated once with a longer lead
-SETTLE_CYCLES = 200
+# a kick alone leaves the gate dc at its rest level, and the class-c drop must then pass through
+# r_b with lsout at its floor, which took 180 to 280 cycles; so the gate, lsout and the drain
+# start at the model's class-c levels for the preload. The window starts only once every cycle
+# mean of the drain has stayed within 5 mV of the rest value, and a run that has not settled by
+# SETTLE_CYCLES is repeated once with a longer lead
+SETTLE_CYCLES = 120
 LONGEST_SETTLE = 500
 MEASURE_CYCLES = 100
 DRAIN_TOLERANCE = 5e-3
@@ -29,10 +30,16 @@ def settle_lead(settled, lead, longest=LONGEST_SETTLE):
     return lead if lead <= longest else None
 
 
-def envelope_run(corner, name, code, amplitude, per_volt, measure):
+def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator):
+    try:
+        gate_dc = oscillator.operating(code, amplitude)[0]
+    except model.gm.ModelError as err:
+        raise xo.MeasurementError(f"{name}: no class-c gate level from the model ({err})") from err
+    print(f"gate_dc_model_{name}_v = {gate_dc:.4f}")
+    initial = preload.bias_preload(gate_dc)
     lead = SETTLE_CYCLES
     while True:
-        time, wave = preload.run(corner, name, code, amplitude / per_volt, lead + measure + 1)
+        time, wave = preload.run(corner, name, code, amplitude / per_volt, lead + measure + 1, initial=initial)
         start = lead * xo.PERIOD
         settled = xo.settled_cycle(time, wave["xout"], start, measure, DRAIN_TOLERANCE)
         if settled <= lead:
@@ -75,31 +82,28 @@ def main():
     fall = trip.ramp(corner, "ramp_down", trip.ramp_points(trip_xin, trip.FALL), False)
     release_gate = fall["amplitude"] * gate_over_xin
     print(f"release_gate_mv = {release_gate * 1e3:.2f}")
-    code = model.settled_code(os.environ, trip_gate, release_gate)
+    corner_model = model.CornerModel(os.environ)
+    code = corner_model.search(trip_gate, release=release_gate).code
     print(f"code = {code}")
+    oscillator = corner_model.oscillator
 
-    growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES)
+    growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES, oscillator)
     print(f"gate_250_mv = {mean * 1e3:.2f}")
     print(f"growth_250_uv = {growth * 1e6:.3f}")
     print_levels("250", time, wave, start, MEASURE_CYCLES)
 
-    change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES)
+    change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES, oscillator)
     print(f"gate_400_mv = {mean * 1e3:.2f}")
     print(f"decay_400_uv = {-change * 1e6:.3f}")
     print_levels("400", time, wave, start, MEASURE_CYCLES)
 
-    _, mean, time, wave, start = envelope_run(corner, "drive_300", code, 0.300, per_volt, 20)
+    _, mean, time, wave, start = envelope_run(corner, "drive_300", code, 0.300, per_volt, 20, oscillator)
     print(f"gate_300_mv = {mean * 1e3:.2f}")
     print(f"i1_over_i0 = {xo.fundamental_to_dc(time, wave['m1'], start, 20):.4f}")
     i0, i1 = xo.fundamental_and_dc(time, wave["m1"], start, 20)
     print(f"core_i0_na = {i0 * 1e9:.2f}")
     print(f"core_i1_na = {i1 * 1e9:.2f}")
 
-    # drain headroom at the first trip, where the dac is still at full code
-    _, mean, time, wave, start = envelope_run(corner, "trip_31", 31, trip_gate, per_volt, 20)
-    print(f"gate_trip_mv = {mean * 1e3:.2f}")
-    _, crest = print_levels("trip", time, wave, start, 20)
-    print(f"crest_below_vdd_trip_v = {corner.vdd - crest:.4f}")
 
 
 if __name__ == "__main__":

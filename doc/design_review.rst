@@ -113,32 +113,32 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R17
      - serious
      - The model's loss deck runs with the detector off, so its growth is about 17% faster than with the detector on, as during start-up.
-     - Not built yet.
-     - not yet covered; the model bench does not print its Rneg beside the negres figure
+     - The model takes the detector's share of the loss from two full-code runs of the whole circuit, with the detector on and off, and prints its own Rneg beside the transistor figure at full code with and without the boost.
+     - model bench at every corner (rneg figures and clock_valid_time)
    * - R18
      - serious
      - The follower level shift stacks three thresholds, so the drain dc at the trip spreads from 0.37 V (ff) to 0.75 V (ss).
-     - Not fixed in this circuit. A drain servo that sets lsout's dc against vref is the planned fix.
-     - system run 1 prints the drain dc at the trip; the spread stands on the pending list
+     - The two-follower shift is replaced by the drain servo: one follower copy of the filtered drain coupled to lsout through a 5 pF C_s, and a slow transconductor that sets lsout's dc so that the filtered drain sits near 0.53 V.
+     - system run 1 prints the drain dc, trough and crest at the trip, and settle prints them at both preloads, at every corner
    * - R19
      - serious
      - M1 runs at an inversion coefficient near 2 at full code, so full-code Rneg is only 278 to 334 kOhm.
-     - Not fixed yet.
-     - negres at every corner
+     - M1 is 0.5 um by 4 um, and full code with the start-up boost group carries the start-up margin (R32, R37).
+     - negres at every corner, full code with the boost as its row and without it printed
    * - R20
      - serious
      - The minimum-length thin-oxide mirrors of the regulated-drain variant leak at ff and 70 C as much as they carry.
-     - The variant was not kept. Long thick-oxide mirrors are planned for the servo.
-     - not yet covered; the servo is not built
+     - The variant was not kept. The servo's mirrors are thick-oxide devices of 0.9 um and longer.
+     - settle and system at ff_1p32v_70c
    * - R21
      - serious
      - The level shift draws about 14 nA against 5 nA budgeted.
-     - Not fixed yet.
-     - system run 2 prints the supply current and its shares
+     - The follower has one 2 nA sink and the servo a tail of a fifth of an nbias unit; the slew boost draws nothing at rest. powerup prints the follower and servo currents.
+     - powerup at every corner; system run 2 prints the supply current and its shares
    * - R22
      - minor
      - The drain filter's line end adds 21 kOhm of the 35 kOhm of loss at tt.
-     - Not fixed yet.
+     - Not met: with the servo the loss at tt is about 36 kOhm, of which the three lines add about 6 kOhm and M1's output conductance about 13 kOhm; a longer R_f or no Cf moved it by under 0.2 kOhm (design note on the drain servo).
      - negres prints the loss of the bias network
    * - R23
      - serious
@@ -173,13 +173,13 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R29
      - serious
      - A wider M1 lowers the class-C gate dc, which would pin lsout at its floor at the 400 mV preload.
-     - M1 stays 1 um wide in this circuit.
-     - settle prints the gate dc at the preloads
+     - M1 is not made wider; it is 0.5 um by 4 um.
+     - settle prints the gate dc at both preloads at every corner, and the model's class-c gate level it starts from
    * - R30
      - serious
      - A servo with a 1 nA tail puts its zero near the crossover and leaves about 37 deg at ss.
-     - Not built yet; the servo is not in this circuit.
-     - not yet covered
+     - The servo's tail is a fifth of an nbias unit (l=26 um), which keeps its transconductance below 7 nS at every corner.
+     - biasloop at every corner and code with the detector on; no operating point at some codes at tt and ss_1p08v_0c (pending list)
    * - R31
      - serious
      - A valid timeout counted from the squarer's first toggles expires before a normal trip, and a runt at a counter carry can jump the count.
@@ -188,23 +188,23 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R32
      - serious
      - With the first M1 the full-code Rneg at ss with wcs load capacitors gives a start-up time past 1 s.
-     - Not built yet; the start-up boost group is planned.
-     - negres at every corner; clock_valid_time on the pending list
+     - A boost group of 48 units (about 410 nA at tt) is on from power-up until valid is latched, held off by the hold block's clk_valid on the unswitched supply; a 10 pF reservoir on pbias keeps the drain's coupling through the units' overlap from moving their current.
+     - negres at every corner (full code with the boost); clock_valid_time from the model
    * - R33
      - minor
      - A 0.57 V drain puts the crest at the trip above vdd - 0.12 V at 1.08 V.
-     - Not fixed yet; the servo will hold the drain near 0.53 V.
-     - system run 1 prints the drain dc at the trip
+     - The servo holds the drain near 0.53 V at every corner.
+     - system run 1 prints the drain dc, trough and crest at the trip
    * - R34
      - minor
      - The current table and budget disagreed, and the loss sets the core's share.
-     - Not fixed yet.
+     - One budget of 181 nA in the datasheet; the loss is not yet down to 25 kOhm (R22).
      - system run 2 prints the supply current and its shares
    * - R35
      - minor
      - A make-before-break order on a DAC group's switches shorts pbias to vdd.
-     - No make-before-break order is used.
-     - system run 1 prints the period change at the first step; the boost release is not built
+     - No make-before-break order is used. The boost group releases when valid is latched, together with the first step, so one period change covers both.
+     - system run 1 prints the period change at the boost release and the first step
    * - R36
      - minor
      - A por_n pulse shorter than the logic supply's rise releases the logic's reset before its supply is up.
@@ -213,5 +213,5 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R37
      - serious
      - At ff and 70 C the 1 um M1 reaches a class-C gate dc of 0 V at 296 mV with 190 nA, below the trip.
-     - Not fixed yet; a narrower M1 and a start-up boost are planned.
-     - not yet covered; the model does not print the amplitude at which the gate dc reaches 0 V
+     - M1 is 0.5 um by 4 um, with the boost group sized for its lower gm.
+     - model bench at every corner prints the gate amplitude at which the gate dc reaches 0 V at the settled current (gate_dc_zero_amplitude_mv)
