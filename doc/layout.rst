@@ -27,7 +27,9 @@ Core
 
 The coupling capacitors XCc1 and XCc2 are drawn as eight cap_cmim units of 40.8 µm with one Metal5 bottom plate (xin) and TopMetal1 bridges between the top plates (gate). The top plate is on the gate because the bottom plate carries most of the array's capacitance to the substrate, which the 13 pF of the xin pin hardly notices. The drain filter capacitor XCf is four units of 13 µm. Each rhigh line (rb, rx, rf) keeps the schematic's 16 pieces, each piece bent into 16 stripes of 0.5 µm with 15 bends, chained at their heads in Metal1. The schematic carries the stripe length and the bend count (l=79.365u b=15 for rb, l=39.365u b=15 for rx and rf), which give the kit model the effective length of the former straight pieces.
 
-M1 is drawn in one finger (the constant M1_FINGERS). Two fingers of 0.5 µm gave 11% less negative resistance at ss_1p08v_0c than one 1 µm device (240.8 against 270.9 kOhm, extracted). The followers and sinks of the level shift and the pull-down XS2g are placed by the function level_shift at the end of the device row, in the lower right corner above XCf, so that they can be replaced by the drain servo without moving anything else.
+M1 is drawn in one finger (the constant M1_FINGERS). Two fingers of 0.5 µm gave 11% less negative resistance at ss_1p08v_0c than one 1 µm device (240.8 against 270.9 kOhm, extracted).
+
+The drain servo takes two device rows, one on each side of the Metal3 channel. The lower row follows M1 with the input pair, the nmos mirrors and the slew boost (XIP, XIN, XNC, XNO, XXN, XBD, XBK, XBS, XBL1, XBL2). The upper row holds the tail XT, the follower XF1 and its sink XS1, then the seven thick-oxide pmos in one NWell with an ntap1 tie to vdd beside each device. Every nmos has a ptap1 tie beside it. The lower row drops to its tracks in Metal2, and the upper row rises to them in Metal4 so that the two rows' drops never run side by side. The upper row starts 7 µm from the cell's left edge, clear of the rb line's drops and of the coupling capacitor's Metal4 taps. C_s (XCs, 57.7 µm by 57.7 µm in the schematic) is drawn as four cap_cmim units of 28.85 µm in one row under the lower row, which LVS merges to the same area. Its top plate is copy and its bottom plate lsout, and both reach their tracks in Metal4 like XCf's plates. XCf is placed to the right of C_s. The cell measures 192.6 µm by 334.2 µm (64,362 µm²), against 57,534 µm² with the former level shift. The second row, the seven added tracks and C_s each make it taller, while the width is still set by the rhigh lines.
 
 Results
 -------
@@ -51,11 +53,40 @@ Runs: ``signoff run -j 2 signoff/gatxo_dac.toml`` and ``signoff run -j 2 signoff
      - dac_monotonic: least step 6.74 nA at ff_1p32v_70c over 20 samples at each of three corners (60 values from 6.74 to 8.86 nA), met
    * - gatxo_core
      - no violation
-     - 60 devices and 6 ports match
-     - 57,534
-     - 3,045
-     - core_negative_resistance: 327.3, 240.8 and 311.9 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c, missed at ss_1p08v_0c
+     - 73 devices and 6 ports match
+     - 64,362
+     - 3,234
+     - core_negative_resistance: 447.5, 375.0 and 437.7 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c, met
 
-The core's wiring figure holds 2,737 fF that Magic extracts from the rhigh bodies to nodes that nothing else touches. They take no part in a simulation, and the kit model carries the lines' own capacitance. The remaining 308 fF include 194 fF on gate, mostly the Metal5 bottom plate of the coupling capacitor, against the 10 fF that the schematic estimated. In the DAC the group gates carry 27 fF (g0) to 123 fF (g4), against estimates of 5 fF to 80 fF.
+The core's wiring figure holds 2,736 fF that Magic extracts from the rhigh bodies to nodes that nothing else touches. They take no part in a simulation, and the kit model carries the lines' own capacitance. The remaining 497 fF are listed below for the largest nets. A net's total takes every extracted capacitor that touches it, so a capacitor between two signal nets is counted on both.
 
-The core's row runs the negres bench on the extracted core with the other blocks of the bench from their schematics. It is missed at ss_1p08v_0c because two 0.5 µm fingers give less transconductance than one 1 µm device. Drawn as one finger, the same run gives 326.7, 270.9 and 310.2 kOhm.
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to vss (fF)
+   * - xin
+     - 181
+     - 132
+   * - gate
+     - 81
+     - 34
+   * - lsout
+     - 76
+     - 44
+   * - filt
+     - 58
+     - 32
+   * - vdd
+     - 53
+     - 15
+   * - copy
+     - 32
+     - 14
+
+The xin figure is mostly the Metal5 bottom plate of the coupling capacitor, and 43 fF of it lies between xin and gate. The lsout figure includes the Metal5 bottom plate of C_s. Every other servo net (pa, pb, nc, xlow, boost, tail, boost_limit) carries 5 to 30 fF, and nbias 28 fF.
+
+In the DAC the group gates carry 27 fF (g0) to 123 fF (g4), against estimates of 5 fF to 80 fF.
+
+The core's row runs the negres bench on the extracted core with the other blocks of the bench from their schematics. The same run settles the drain dc at 0.532, 0.530 and 0.531 V at tt, ss_1p08v_0c and ff_1p32v_70c (vdrain in the bench's log). Mismatch was not simulated.

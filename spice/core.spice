@@ -71,7 +71,7 @@ XCf filt vss cap_cmim w=26u l=26u
 
 * fast path, follower copy of the filtered drain coupled to lsout
 * long and narrow, about 50 fF on filt
-XF1 vdd filt copy vss sg13_lv_nmos w=0.15u l=40u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XF1 vdd filt copy vss sg13_lv_nmos w=0.15u l=40u as=0.1005p ad=0.1005p ps=1.34u pd=1.34u
 * one nbias unit, 2 nA
 XS1 copy nbias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 5 pF, so the servo's zero gm/c_s stays near 200 Hz
