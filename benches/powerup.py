@@ -14,8 +14,8 @@ STOP = 30e-3
 STEP = 1e-6
 TOLERANCE = 10e-3
 # the servo's supply current is the sum of its pmos devices on vdd
-SERVO_PMOS = ["XPA", "XPO", "XPB", "XPC", "XXP", "XXD", "XBM"]
-SAVED = ["xout", "gate", "shift", "xin", "follower", "m1"] + [name.lower() for name in SERVO_PMOS]
+SERVO_PMOS = ["xpa", "xpo", "xpb", "xpc", "xxp", "xxd", "xbm"]
+SAVED = ["xout", "gate", "shift", "xin", "follower", "m1"] + SERVO_PMOS
 
 
 def device_currents(corner):
