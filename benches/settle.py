@@ -15,10 +15,11 @@ import xo
 
 # a kick alone leaves the gate dc at its rest level, and the class-c drop must then pass through
 # r_b with lsout at its floor, which took 180 to 280 cycles; so the gate, lsout and the drain
-# start at the model's class-c levels for the preload. The window starts only once every cycle
+# start at the model's class-c levels for the preload, after which the drain settled within 114
+# to 132 cycles at tt and ss (schematic). The window starts only once every cycle
 # mean of the drain has stayed within 5 mV of the rest value, and a run that has not settled by
 # SETTLE_CYCLES is repeated once with a longer lead
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = 160
 LONGEST_SETTLE = 500
 MEASURE_CYCLES = 100
 DRAIN_TOLERANCE = 5e-3
