@@ -1,10 +1,12 @@
 """Output duty cycle and squarer current of the whole circuit, preloaded near the settled amplitude."""
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import model
 import preload
 import xo
 
@@ -32,10 +34,10 @@ def metered_top(text):
                         " vdd_squarer vss gatxo_squarer\nVsquarer vdd vdd_squarer 0\n")
 
 
-def metered_deck(corner, vcm, cycles):
+def metered_deck(corner, vcm, cycles, initial=""):
     top = corner.folder / "gatxo_metered.spice"
     top.write_text(metered_top((ROOT / "spice/gatxo.spice").read_text()))
-    text = preload.deck(corner, CODE, vcm, cycles)
+    text = preload.deck(corner, CODE, vcm, cycles, initial=initial)
     text = replace_once(text, f".include {ROOT}/spice/gatxo.spice\n", f".include {top}\n")
     text = replace_once(text, " valid gatxo\n", " valid gatxo_metered\n")
     probes = " ".join(preload.probes(corner))
@@ -60,9 +62,17 @@ def main():
         raise xo.MeasurementError(f"integration adds {drift * 1e6:.1f} uV per 100 cycles, more than 10")
 
     per_volt = preload.kick_per_volt(corner, CODE)
+    # a kick alone from the rest bias pulled xin's dc 110 mV low for over 100 cycles at
+    # ss_1p08v_0c, which moves the duty cycle, so the bias starts at the model's class-c level
+    try:
+        gate_dc = model.CornerModel(os.environ).oscillator.operating(CODE, GATE_AMPLITUDE)[0]
+    except model.gm.ModelError as err:
+        raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
+    print(f"gate_dc_model_v = {gate_dc:.4f}")
     folder = corner.folder / "duty"
     cycles = SETTLE_CYCLES + MEASURE_CYCLES + 3
-    xo.run_ngspice(metered_deck(corner, GATE_AMPLITUDE / per_volt, cycles), folder, "run")
+    xo.run_ngspice(metered_deck(corner, GATE_AMPLITUDE / per_volt, cycles, preload.bias_preload(gate_dc)),
+                   folder, "run")
     time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
 
     level = corner.vdd / 2

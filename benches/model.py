@@ -197,7 +197,7 @@ RNEG_STATES = [("boost", 1, 1), ("full", 0, 1), ("full_detector_off", 0, 0)]
 RNEG_DRAIN_TOLERANCE = 0.02
 
 
-def rneg_deck(header, netlist, vdd):
+def rneg_deck(header, netlist, vdd, gate_rest=None):
     runs = "\n".join(f"""alterparam boost = {boost}
 alterparam detector = {detector}
 reset
@@ -213,6 +213,8 @@ ac lin 1 32768 32768
 let rneg_now = -real(v(xin) - v(xout))
 echo "transistor_rneg {state} $&rneg_now"
 """ for state, boost, detector in RNEG_STATES)
+    gate_nodeset = ("" if gate_rest is None else
+                    f" v(xdut.xcore.gate)={gate_rest:.4f} v(xdut.xcore.lsout)={gate_rest:.4f}")
     return f"""GATXO transistor negative resistance at full code
 .include {header}
 .include {netlist}
@@ -237,6 +239,9 @@ Itest xout xin dc 0 ac 1
 
 * with the detector enabled the operating point can fall back to a pseudo-transient one that
 * is not at rest (gate away from lsout); the pivot thresholds avoid it, with a retry on others
+* the drain and its filter start at the servo's target and the gate line at the operating deck's
+* rest level, without which newton found a rest with the drain collapsed at ss_1p08v_0c
+.nodeset v(xout)=0.53 v(xdut.xcore.filt)=0.53{gate_nodeset}
 .options num_threads=1 pivrel=1e-5 pivtol=1e-17
 .control
 {runs}.endc
@@ -361,7 +366,8 @@ class CornerModel:
         self.loss_drain = drain
         self.full_code = full_code
         self.loss_gate = gate
-        log = xo.run_ngspice(rneg_deck(self.header, self.netlist, self.vdd), self.folder / "rneg", "run")
+        log = xo.run_ngspice(rneg_deck(self.header, self.netlist, self.vdd, self.points[31][1]),
+                             self.folder / "rneg", "run")
         self.transistor_rneg = parse_rneg(log)
         for state, code in (("boost", gm.BOOST), ("full", 31), ("full_detector_off", 31)):
             rest, expected = self.transistor_rneg[state][0], self.points[code][2]

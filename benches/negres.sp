@@ -75,8 +75,9 @@ if abs(vgate_noboost - vshift_noboost) > 5m
   let vshift_noboost = v(xdut.xcore.lsout)
 end
 print vdrain_noboost vgate_noboost
-if abs(vgate_noboost - vshift_noboost) > 5m
-  echo "error: the operating point without the boost is not at rest"
+* printed only, so a point that is not at rest leaves its figure out and says so
+if abs(vgate_noboost - vshift_noboost) > 5m | abs(vdrain_noboost - 0.53) > 0.1
+  echo "no rest point found without the boost, rneg_noboost not printed"
 else
   ac lin 1 32768 32768
   let rneg_noboost_kohm = -real(v(xin) - v(xout)) / 1000

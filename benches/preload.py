@@ -48,15 +48,15 @@ def code_levels(code, vdd):
                      for bit in range(4, -1, -1))
 
 
-def bias_preload(gate_dc, drain=DRAIN_TARGET, floor=LSOUT_FLOOR):
+def bias_preload(gate_dc, drain=DRAIN_TARGET, floor=LSOUT_FLOOR, core="xdut.xcore"):
     """.ic line that starts the gate, lsout and the drain at their class-C levels.
 
     The R_b line carries no dc, so the gate and lsout start together, no lower than the servo's
     floor; the drain and its filter start at the servo's target.
     """
     level = max(gate_dc, floor)
-    return (f".ic v(xdut.xcore.gate)={level:.4f} v(xdut.xcore.lsout)={level:.4f} "
-            f"v(xout)={drain:.4f} v(xdut.xcore.filt)={drain:.4f}")
+    return (f".ic v({core}.gate)={level:.4f} v({core}.lsout)={level:.4f} "
+            f"v(xout)={drain:.4f} v({core}.filt)={drain:.4f}")
 
 
 def deck(corner, code, vcm, cycles, det_en=0, points=POINTS_PER_CYCLE, initial=""):

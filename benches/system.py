@@ -1,7 +1,8 @@
 """Whole-circuit runs with the search logic co-simulated in Icarus.
 
-Run 1 starts from the supply ramp with the crystal preloaded 8 mV below the detector's trip,
-releases por_n once the bias has settled, and goes to the trip, valid and the first step. Run 2
+Run 1 starts with the supply up, the bias at the model's class-C level and the crystal preloaded
+8 mV below the detector's trip, releases por_n once the bias has settled, and goes to the trip,
+valid and the first step. Run 2
 starts one code above the settled code, kicked just above the trip, steps to the settled code,
 is kicked below the level where det falls, and goes to det falling, done, det_en low and 50
 more clean cycles, over which the supply current is averaged. The logic's
@@ -32,8 +33,9 @@ OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-14 chgtol=1e-16 gmin=1e-18
 
 RAMP = 100e-6
 POR_RELEASE = 300e-6
-# run 1 releases por_n once the bias and xin's dc have settled from the supply ramp: xin's dc
-# came 26 mV low at 0.5 ms, which the negative-peak detector reads as amplitude
+# run 1 releases por_n once the bias and xin's dc have settled from the kick: xin's dc came
+# 26 mV low at 0.5 ms after a kick during the supply ramp, which the negative-peak detector
+# reads as amplitude
 RUN1_POR_RELEASE = 5.5e-3
 CONFIRM_CYCLES = 256
 BELOW_TRIP = 0.008
@@ -136,7 +138,7 @@ def control(stages, tail, step, level):
 
 
 def deck(corner, vvp, folder, vcm, ramp, stages, tail, points=POINTS_PER_CYCLE, por_release=POR_RELEASE,
-         second=None):
+         second=None, initial=""):
     """A whole-circuit deck with the logic bridged in, run through the stages of control()."""
     vdd = corner.vdd
     step = xo.PERIOD / points
@@ -166,6 +168,7 @@ Xdut vdd 0 xin xout vref iref por_n clk_out det det_en clk_valid cal_done code4 
 Cclk clk_out 0 100f
 Xpins xin xout 0 pins
 Xxtal xin xout xtal_kick vcm={vcm:.6g}{kicks}
+{initial}
 
 * search logic
 {cosim.deck_lines(vvp, vdd, run_folder=folder, input_cap=0, prefix="logic_")}
@@ -184,12 +187,13 @@ wrdata run.dat {probes}
 """
 
 
-def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELEASE, second=None):
+def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELEASE, second=None,
+        initial=""):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.build(folder, top, params)
     log = xo.run_ngspice(deck(corner, vvp, folder, vcm, ramp, stages, tail, por_release=por_release,
-                                    second=second), folder, "run")
+                              second=second, initial=initial), folder, "run")
     cosim.check_log(log)
     time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
     planned = xo.measured(log, "planned_end_s")
@@ -282,17 +286,19 @@ def excursions(time, xin, vref, start, cycles):
     return edges[:-1], depth
 
 
-def first_trip(corner, per_volt, trip_xin, trip_gate):
-    """Run 1: supply ramp with the crystal kicked 8 mV below the trip, then por_n and full code."""
+def first_trip(corner, per_volt, trip_xin, trip_gate, gate_dc):
+    """Run 1: the crystal kicked 8 mV below the trip with the bias at its class-C level for full
+    code with the boost, then por_n, the trip, valid and the first step."""
     vdd = corner.vdd
     stages = [("det", RUN1_POR_RELEASE + TRIP_WINDOW * xo.PERIOD), ("clk_valid", VALID_WINDOW * xo.PERIOD)]
     time, wave = run(corner, "first_trip", "gatxo_cal", {}, (trip_gate - BELOW_TRIP) / per_volt,
-                     RAMP, stages, 10 * xo.PERIOD, por_release=RUN1_POR_RELEASE)
+                     0, stages, 10 * xo.PERIOD, por_release=RUN1_POR_RELEASE,
+                     initial=preload.bias_preload(gate_dc, core="xdut.xanalog.xcore"))
     ok = True
 
     start = RUN1_POR_RELEASE + 4 * xo.PERIOD
     print(f"gate_at_reset_mv = {xo.cycle_amplitudes(time, wave['gate'], start, 5).mean() * 1e3:.2f}")
-    early = first_rise(time, wave["det"], vdd / 2, after=RAMP)
+    early = first_rise(time, wave["det"], vdd / 2)
     if early is not None and early < start:
         print("first trip: det rose in reset or within 4 cycles of its release")
         return False
@@ -350,7 +356,7 @@ def first_trip(corner, per_volt, trip_xin, trip_gate):
     return ok
 
 
-def end_game(corner, per_volt, trip_gate, release_gate, settled):
+def end_game(corner, per_volt, trip_gate, release_gate, settled, gate_dc):
     """Run 2: one code above the settled code with det high, then the step and det falling."""
     vdd = corner.vdd
     params = {"START_CODE": settled + 1, "W": END_WAIT, "FIRST_WAIT": FIRST_WAIT}
@@ -361,7 +367,8 @@ def end_game(corner, per_volt, trip_gate, release_gate, settled):
     first, second = trip_gate + ABOVE_TRIP, release_gate - BELOW_RELEASE
     kick = ((second - first) / per_volt, KICK_START + SECOND_KICK * xo.PERIOD)
     time, wave = run(corner, "end_game", "gatxo_cal_endgame", params, first / per_volt, 0, stages,
-                     (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD, second=kick)
+                     (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD, second=kick,
+                     initial=preload.bias_preload(gate_dc, core="xdut.xanalog.xcore"))
     ok = True
 
     codes = code_series(wave, vdd)
@@ -448,16 +455,32 @@ def main():
     release_gate = fall["amplitude"] * gate_over_xin
     print(f"release_gate_mv = {release_gate * 1e3:.2f}")
 
-    ok = first_trip(corner, per_volt, trip_xin, trip_gate)
+    # both runs start the bias at the model's class-c level for their code and amplitude, because a
+    # kick from the rest bias, or during the supply ramp, swung the drain to a rail that the slow
+    # servo left only after hundreds of cycles (ss_1p08v_0c, schematic)
+    corner_model = model.CornerModel(os.environ)
+    oscillator = corner_model.oscillator
+    start_state = model.gm.BOOST if model.gm.BOOST in oscillator.dac_current else 31
+    try:
+        gate_start = oscillator.operating(start_state, trip_gate - BELOW_TRIP)[0]
+    except model.gm.ModelError as err:
+        raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
+    print(f"gate_dc_model_first_trip_v = {gate_start:.4f}")
+    ok = first_trip(corner, per_volt, trip_xin, trip_gate, gate_start)
 
-    search = model.settled_search(os.environ, trip_gate, release_gate)
+    search = corner_model.search(trip_gate, release=release_gate)
     settled = search.code
     print(f"settled_code = {settled}")
     if search.timed_out:
         print("end game: the model's search ends on its first-trip timeout, so no step ends it")
         ended, current = False, None
     else:
-        ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled)
+        try:
+            gate_end = oscillator.operating(settled + 1, trip_gate + ABOVE_TRIP)[0]
+        except model.gm.ModelError as err:
+            raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
+        print(f"gate_dc_model_end_game_v = {gate_end:.4f}")
+        ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled, gate_end)
     ok = ok and ended
 
     if current is None:
