@@ -2,7 +2,7 @@ GATXO datasheet
 ===============
 
 GATXO is a 32.768 kHz Pierce crystal oscillator for the always-on timer domain on IHP SG13G2.
-A single sg13_lv_nmos (M1) drives the crystal in class C.
+A single sg13_lv_nmos (M1, 0.5 um by 4 um) drives the crystal in class C.
 Its drain current comes from a 5-bit PMOS current DAC, and its gate is capacitor-coupled to xin and biased through a 60 Mohm rhigh line from a follower copy of the filtered drain, AC-coupled, whose DC a slow servo sets so that the drain sits near 0.53 V.
 As the amplitude grows, the gate's dc level sinks below the device's turn-on, so M1 conducts only near the crystal's peaks and the drain current sets the amplitude.
 
@@ -12,6 +12,7 @@ Operation
 ---------
 
 After por_n rises, the logic's reset synchroniser releases the search at code 31 with the detector enabled.
+Until clk_valid is latched, a boost group of 48 DAC units (about 410 nA at tt) adds to full code, so that the oscillation starts with about 440 kOhm of negative resistance; the hold block releases it when clk_valid rises, on the unswitched supply, so it stays off until the next por_n.
 The detector follows the negative peaks of xin on a held node, and the comparator sets det when the held peak passes the replica of the ladder tap.
 While det is high the comparator lifts the replica by about 6 mV, over twice the hold's ripple, so det falls about 9 to 10 mV of gate amplitude below the trip (trip bench, schematic).
 The first trip is accepted only when det is high at two samples 256 crystal cycles apart, and clk_valid then rises.
@@ -55,14 +56,13 @@ Characteristics
 The measured figures, with their corners, sources and the run that made them, are listed under Results in the README.
 After calibration the DAC draws most of the current, about 8.5 nA a code step at tt (dac bench); the squarer draws 13 nA at tt (duty bench), and the detector, comparator and ladder are off.
 The design values of the other legs are 8 nA for the iref diode, 2 nA for the nbias leg, and 3.0 nA at tt for the drain follower and servo together (powerup bench, schematic).
-The whole circuit draws 190.8 nA after calibration at code 18 at tt (system bench, schematic), of which 6 pA is the off current of the logic's header.
-A search step disturbs clk_out: the step from code 31 to 30 changed one period by 5.7 ns at tt (system bench, schematic).
+The whole circuit's supply current after calibration is printed by the system bench with the logic header's share (README Results).
+A search step disturbs clk_out. The boost release and the first step from code 31 to 30 come together when clk_valid rises, and the largest change of one clk_out period in the 20 cycles after them is printed by the system bench (first_step_period_change_ns, README Results).
 
 Limitations
 -----------
 
-The circuit is judged on the schematic; no layout has been drawn or extracted.
-The drain servo holds the drain at rest at 0.529 to 0.530 V at every corner (negres bench, schematic).
-The model's search still ends at MIN_CODE at ss_1p08v_0c with the servo (settle bench, schematic), and ff_1p32v_70c has not been rerun with it. The DAC's start-up boost group is not built yet.
-The bias-loop margin is shown at ff_1p32v_70c only, because ngspice finds no DC operating point at some codes at tt and ss_1p08v_0c with the detector enabled.
+The core and the DAC are drawn and simulated extracted (capacitance only); the detector, comparator, ladder, squarer and hold block are simulated as schematics with estimated wire loads.
+The drain servo holds the drain at rest at 0.53 V at every corner, but it moves C_s's charge slowly, so after a sudden change of amplitude the bias takes 100 to 200 cycles to settle; the preloaded benches therefore start the bias at the model's class-C level.
+With the boost, full code gives 442, 367 and 429 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c (negres bench, extracted core and DAC), against the plan's 430 kOhm; the specification's row is 250 kOhm.
 The period jitter figure is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient runs.
