@@ -138,8 +138,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R22
      - minor
      - The drain filter's line end adds 21 kOhm of the 35 kOhm of loss at tt.
-     - Not met: with the servo the loss at tt is about 36 kOhm, of which the three lines add about 6 kOhm and M1's output conductance about 13 kOhm; a longer R_f or no Cf moved it by under 0.2 kOhm (design note on the drain servo).
-     - negres prints the loss of the bias network
+     - With the servo and the 1 um M1 the loss at tt was about 36 kOhm, of which M1's output conductance was about 13 kOhm and the three lines about 6 kOhm. With the 0.5 um M1 the model bench's loss deck gives 22.9 kOhm at tt at the drain's 0.53 V (extracted core and DAC, signoff sim of the model bench at tt).
+     - the model bench prints the loss at each drain level (loss_at_drain_*_kohm); negres does not print it
    * - R23
      - serious
      - Thin-oxide presets leak into the hold charge at ff and 70 C, and a hysteresis below the hold ripple lets det toggle each cycle near the trip, so det first rises below the trip that the trip bench reports.
