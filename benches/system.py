@@ -23,8 +23,10 @@ import xo
 
 # at 256 points a cycle or more no short step follows a long one at a squarer edge, where
 # coarser steps stalled or let a result latch jump to a second solution of the trapezoidal step;
-# 512 points ran the same, with a third more points and time
+# 512 points ran the same, with a third more points and time; the end game at ff_1p32v_70c
+# stalled at 256 points, so a stalled run is repeated at 512
 POINTS_PER_CYCLE = 256
+RETRY_POINTS = (POINTS_PER_CYCLE, 512)
 
 # the squarer's edges take most of the points, so a looser reltol costs little accuracy here
 # and saves 40% of the time; the lossless tank check bounds what it costs the envelope
@@ -192,8 +194,9 @@ def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELE
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.build(folder, top, params)
-    log = xo.run_ngspice(deck(corner, vvp, folder, vcm, ramp, stages, tail, por_release=por_release,
-                              second=second, initial=initial), folder, "run")
+    log = xo.run_stepped(lambda points: deck(corner, vvp, folder, vcm, ramp, stages, tail, points=points,
+                                             por_release=por_release, second=second, initial=initial),
+                         RETRY_POINTS, folder, "run")
     cosim.check_log(log)
     time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
     planned = xo.measured(log, "planned_end_s")
