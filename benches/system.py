@@ -4,7 +4,7 @@ Run 1 starts with the supply up, the bias at the model's class-C level and the c
 8 mV below the detector's trip, releases por_n once the bias has settled, and goes to the trip,
 valid and the first step. Run 2
 starts one code above the settled code, kicked just above the trip, steps to the settled code,
-is kicked below the level where det falls, and goes to det falling, done, det_en low and 50
+is kicked below the level where det falls, and goes to det falling, done, det_en low and 100
 more clean cycles, over which the supply current is averaged. The logic's
 outputs reach the result latches through buffers on the logic's own switched supply, so they
 collapse when the header opens, as on silicon.
@@ -57,7 +57,7 @@ KICK_START = 1e-6
 SECOND_KICK = 66
 END_WAIT = 320
 FIRST_WAIT = 48
-CLEAN_CYCLES = 50
+CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10
 
 # result latches, input and output

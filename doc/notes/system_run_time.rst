@@ -22,4 +22,4 @@ Loading the devices took 84% of the time, about 1.4 ms an iteration for some 270
 KLU cut the factoring time by a third but the whole run by 1%, and a trtol of 20 changed nothing, because the step is held by its maximum or by the squarer's edges.
 A maximum step of a 256th of a cycle took 31,050 points (about 475 a cycle) and 21% less time.
 The whole bench then ran at tt without a stall and with the same figures as at 512 points (function met, t_trip 8.31 against 8.13 ms, 258.6 cycles from det to valid, 190.8 nA), and run 1 at ss_1p08v_0c ran to its planned end, so the bench runs at 256 points a cycle.
-The supply current after done is averaged over 50 cycles instead of 100, which changed it by under 0.01 nA at tt.
+The supply current after done was averaged over 50 cycles instead of 100 for a while, which changed it by under 0.01 nA at tt; at ss_1p08v_0c the logic's switched supply then averaged 0.131 V over cycles 10 to 60 after done, against the bench's 0.1 V, because it discharges slowly at 0 C, so the window is back at 100 cycles.
