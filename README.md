@@ -41,51 +41,49 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the sign-off run of commit 5a716f5 (`signoff run signoff/gatxo.toml` inside `.ci/run` on a clean clone), except where the model is named.
-The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c).
+The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
+The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| negative resistance at full code | >= 250 kOhm | 334 | 278 | 317 | schematic |
-| settled code (model's search, transistor trip and release) | | 18 | 16 (timeout) | 16 (timeout) | model |
-| growth over 100 cycles from 250 mV | >= 1 uV | 825 | 267 | 4.0 | schematic |
-| decay over 100 cycles from 400 mV | >= 1 uV | 2321 | 921 | 2743 | schematic |
-| fundamental over dc at 300 mV | >= 1.5 | 1.68 | 1.82 | 1.38 (miss) | schematic |
-| duty cycle into 100 fF | 40 to 60 % | 47.1 | 46.4 | 48.1 | schematic |
-| squarer's own current | (about 20 nA budgeted) | 13.3 | 10.3 | 32.0 | schematic |
-| smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.16 | | | schematic |
-| bias-loop margin, worst of codes 16 to 31, detector on | >= 45 deg | no figure (see below) | no figure | 53.1 | schematic |
-| core start-up after the supply ramp | <= 10 ms | 4.6 | 6.4 | 3.1 | schematic |
-| detector trip as gate amplitude | 300 to 330 mV | 318.9 | 319.8 | 318.4 | schematic |
-| det falls below the trip (hysteresis over hold ripple) | (ratio >= 2) | 8.95 mV (2.46) | 8.59 mV (2.49) | 9.94 mV (2.52) | schematic |
-| clock valid from thermal noise | <= 1 s | 0.95 | 1.09 (miss) | 1.02 (miss) | model |
-| calibration done from thermal noise | <= 6 s | 3.95 | 4.09 | 2.02 | model |
-| model against transistors, core I1 | <= 10 % | 2.2 | 1.4 | 1.8 | model and schematic |
-| period jitter (stretch) | <= 5 ns | 202 (suspect, see below) | 6.2 | 9.7 | estimate from .noise |
-| supply current after calibration | <= 200 nA | 190.8 (analog 190.8, logic header 0.006) | | | schematic |
-| whole-circuit function | 1 | 1 | 0 (miss) | 0 (miss) | schematic |
-| hold bench cases (7) | all 1 | all 1 | all 1 | all 1 | schematic |
-| logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | Icarus |
-| routing violations, derate | 0, >= 5 % | 0, 5 | | | OpenROAD flow |
-| setup and hold slack, slow and fast | >= 0 ns | 15257 / 0.30, 15257 / 0.10 | | | OpenROAD flow |
+| negative resistance at full code with the boost | >= 250 kOhm (plan 430) | 441.7 | 367.2 | 428.7 | extracted |
+| negative resistance, core configuration | >= 250 kOhm | 447.5 | 375.0 | 437.7 | extracted core |
+| settled code (model's search, transistor trip and release) | | 16 | 17 | 16 | model |
+| growth over 100 cycles from 250 mV | >= 1 uV | 398 | 337 | 507 | schematic |
+| decay over 100 cycles from 400 mV | >= 1 uV | 1167 | | 1432 | schematic |
+| fundamental over dc at 300 mV | >= 1.5 | 1.77 | | 1.74 | schematic |
+| duty cycle into 100 fF | 40 to 60 % | 48.0 | 49.3 | 48.1 | extracted |
+| squarer alone, duty at 300 mV | 45 to 55 % | 50.3 | 51.1 | 48.8 | schematic squarer |
+| squarer's own current at 300 mV | <= 15 nA (tt) | 13.4 | 10.4 | 34.4 | schematic squarer |
+| smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.24 | | | extracted |
+| boost group current, mean of 20 samples | | 408 | | | extracted |
+| bias-loop margin, worst code, detector on | >= 45 deg | 50.4 | 50.7 | 52.2 | extracted |
+| core start-up after the supply ramp | <= 10 ms | 4.40 | 6.41 | 3.51 | extracted |
+| detector trip as gate amplitude | 300 to 330 mV | 318.8 | | | extracted |
+| clock valid from thermal noise | <= 1 s (plan 0.85) | 0.579 | 0.615 | 0.581 | model |
+| calibration done from thermal noise | <= 6 s | 4.33 | 4.11 | 4.33 | model |
+| model against transistors, core I1 | <= 10 % | 0.43 | 0.32 | 1.65 | model and extracted |
+| core loss at the drain's 0.53 V | (plan 25 kOhm) | 22.9 | | | model deck, extracted |
+| drain at the first trip, dc, trough, crest | | 0.527, 0.037, 0.993 | 0.525, 0.059, 0.955 | 0.533, 0.041, 1.015 | extracted |
+| clk_out period change at the boost release and first step | | 495 ns | 607 ns | 580 ns | extracted |
+| supply current after calibration | <= 200 nA | 163.5 | 179.4 | | extracted |
+| whole-circuit function | 1 | 1 | 0 (miss) | no figure | extracted |
+| hold bench cases (7) | all 1 | all 1 | | | schematic |
 
-The whole-circuit bench runs at 512 points a cycle and fails a run in which a result latch changes state against its input.
-At tt, run 1 held por_n for 5.5 ms after the supply ramp, det rose when xin's trough reached the trip (324.2 mV of trough against 323.8 mV, at 317.8 mV of gate amplitude), valid followed 258.5 cycles later, the code stepped from 31 to 30, and that step changed one clk_out period by 5.7 ns.
-The drain sat at 0.52 V at the trip, with its trough at 0.08 V and its crest at 0.87 V.
-Run 2 stepped from code 19 to the settled code 18 with det high, det fell 85 cycles after the step, done rose at code 18, the logic's supply collapsed, and clk_out ran 100 clean cycles, over which the supply current was averaged.
-At ss and ff the gate amplitude did not reach the trip within run 1's 300 cycles (314 and 313 mV after reset).
-At ss and ff the model's search reaches its first trip after the 2^15-cycle timeout, so the search ends at MIN_CODE 16; that is why the fundamental-to-dc ratio and the function miss there, and why the settle rows there are taken at code 16.
-The bias-loop bench finds no DC operating point at some codes at tt and ss with the detector's thick-oxide switches in place, so it gives no margin there (see the design notes).
-The jitter figure at tt rose from 6.6 ns to 202 ns with the detector change, with 16.6 mV of noise at xin, which points to a wrong operating point of the noise run rather than to the circuit; it is a stretch row and gates nothing, and it has not been looked into yet.
+The settle figures were taken on the schematics (`--schematic`) with a lead of 120 cycles, before the lead became 160 cycles; at ss the decay and fundamental runs were stopped before they ended.
+The whole-circuit bench runs at 256 points a cycle and fails a run in which a result latch changes state against its input.
+Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 8 mV below the trip, releases por_n after 5.5 ms, and at every corner det rose at the trip, valid followed 258 cycles later and the code stepped to 30.
+The boost release and the first step come together at valid and change one clk_out period by 0.5 to 0.6 us.
+Run 2 ended at the settled code at tt and ss; at ss the logic's switched supply averaged 0.131 V over the 50 cycles after done against the bench's 0.1 V, and at ff the end game stalled or its result latches switched against their inputs, as the pending list says.
+The drain's trough at the first trip lies at 37 to 59 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.015 V, 0.305 V below vdd.
 The misses stand on the pending list with their reasons, and the design notes in doc/notes record what was tried.
-The logic draws nothing in the whole-circuit bench while it is co-simulated; after calibration its share is the off current of its header, simulated on transistors, because the logic itself is switched off.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | core | spice/core.spice | M1, Cc, gate line R_b, xin line R_x, drain filter R_f, follower and C_s, drain servo |
-| dac | spice/dac.spice | iref diode, 31 gate-switched unit PMOS in binary groups, bias legs |
+| dac | spice/dac.spice | iref diode, 31 gate-switched unit PMOS in binary groups, a 48-unit start-up boost group, pbias reservoir, bias legs |
 | detector | spice/detector.spice | PMOS negative-peak follower on xin with hold capacitor, replica on the ladder tap |
 | comparator | spice/comparator.spice | continuous-time comparator, hold against replica |
 | ladder | spice/ladder.spice | rhigh string from vref with its enable switch |
