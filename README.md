@@ -56,7 +56,7 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | squarer alone, duty at 300 mV | 45 to 55 % | 50.3 | 51.1 | 48.8 | schematic squarer |
 | squarer's own current at 300 mV | <= 15 nA (tt) | 13.4 | 10.4 | 34.4 | schematic squarer |
 | smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.24 | | | extracted |
-| boost group current, mean of 20 samples | | 408 | | | extracted |
+| boost group current, 20 mismatch samples | | 398 to 418 nA | | | extracted |
 | bias-loop margin, worst code, detector on | >= 45 deg | 50.4 | 50.7 | 52.2 | extracted |
 | core start-up after the supply ramp | <= 10 ms | 4.40 | 6.41 | 3.51 | extracted |
 | detector trip as gate amplitude | 300 to 330 mV | 318.8 | | | extracted |
