@@ -172,16 +172,22 @@ def tap(x, kind, net):
     drop(x + 0.39 if kind == "ptap1" else x + 0.5, 0.39 if kind == "ptap1" else 0.5, net)
 
 
+def side_half(x, entries, kind, net, gap):
+    """Devices of one half of the side row from x on, a well tie before every third; returns x after them."""
+    for index, (_, _, pcell, params, source, gate, drain) in enumerate(entries):
+        if index % 3 == 0:
+            tap(x, kind, net)
+            x += gap
+        box = mos(x, pcell, params, source, gate, drain)
+        x = box.right + 1.8
+    return x
+
+
 # side row: nmos half with its ptap1 ties, the iref wire, then the pmos half in one well
 x = 1.0
 nmos_side = [entry for entry in side if entry[0] == "nmos"]
 pmos_side = [entry for entry in side if entry[0] == "pmos"]
-for index, (_, _, pcell, params, source, gate, drain) in enumerate(nmos_side):
-    if index % 3 == 0:
-        tap(x, "ptap1", "vss")
-        x += 2.0
-    box = mos(x, pcell, params, source, gate, drain)
-    x = box.right + 1.8
+x = side_half(x, nmos_side, "ptap1", "vss", 2.0)
 
 wire = dac.place("rhigh", {"w": "2u", "l": "2u"}, x, 0.6)
 dac.rect("m1", x + 0.02, 0.6 - 0.45, x + 0.42, 0.6 - 0.15)
@@ -193,12 +199,7 @@ tap(x, "ptap1", "vss")
 x += 4.0
 
 well_left = x - 1.0
-for index, (_, _, pcell, params, source, gate, drain) in enumerate(pmos_side):
-    if index % 3 == 0:
-        tap(x, "ntap1", "vdd")
-        x += 2.2
-    box = mos(x, pcell, params, source, gate, drain)
-    x = box.right + 1.8
+x = side_half(x, pmos_side, "ntap1", "vdd", 2.2)
 dac.rect("nwell", well_left, -1.0, x - 0.8, 2.6)
 
 # pbias reservoir right of the buses, top plate on pbias, bottom plate on vdd
