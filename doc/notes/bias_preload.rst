@@ -7,7 +7,7 @@ With the drain servo it does not, because the class-C gate dc of the kicked ampl
 
 Three benches failed on it (schematic runs with the servo, 0.5 um M1 and the boost group):
 
-- The settle bench's drain took 180 to 280 cycles to come within 5 mV of its rest value, and repeated runs with a longer lead took the bench past its time at ss_1p08v_0c.
+- The settle bench's drain took 180 to 280 cycles to come within 5 mV of its rest value, and repeated runs with more settling cycles took the bench past its time at ss_1p08v_0c.
 - The duty bench gave 39.6% at ss_1p08v_0c against 40%, because xin's dc was still 110 mV low 100 cycles after the kick.
 - In system run 1 at ss_1p08v_0c the kick during the supply ramp drove the gate and lsout below vss, the drain then sat at the supply (1.05 V, crest clipped at 1.107 V) and fell only to 0.84 V in 450 cycles, the DAC left saturation, the amplitude decayed from 342 to 306 mV and det never rose.
 

@@ -74,7 +74,7 @@ A preload leaves the gate DC at its rest level, so M1's class-C current pulls th
 The gate DC must then fall to its class-C level through R_b, with only the gate's own voltage across the line, so the last part of the approach takes a few time constants of R_b and the gate's capacitance (about 90 cycles at ss_1p08v_0c).
 At the 400 mV preload at ss_1p08v_0c (code 16) the gate DC ends at 25 mV, and the drain stayed within 5 mV of its rest value only from cycle 251 on.
 The settle bench therefore measures from cycle 200 only if every cycle mean of the drain from there to the end of the window lies within 5 mV of the window's last tenth, and otherwise repeats the run once with a lead of 100 cycles past the cycle where the drain settled, at most 500.
-It prints the cycle from which the drain stays within 5 mV, the lead used, and the drain DC, trough and crest, the gate DC and lsout over the measurement window at both preloads.
+It prints the cycle from which the drain stays within 5 mV, the settling cycles used, and the drain DC, trough and crest, the gate DC and lsout over the measurement window at both preloads.
 A last run at full code and the trip amplitude prints the same levels for the drain headroom at the first trip.
 In the first cycle after the kick the gate DC lay below its rest level by about the preloaded amplitude (-0.095 V at 400 mV, ss_1p08v_0c), probably because the kick across the motional capacitor leaves its charge on xin until R_x restores it.
 The kick is part of every preloaded run and was not changed.
@@ -113,7 +113,7 @@ The 250 mV preload of the settle bench did not settle at tt (code 18).
 The drain fell to 0.30 V within ten cycles, the fast path took lsout to 0.03 V, and the R_b current (about 1.7 nA) then charged lsout back up, because the servo sank at most its tail and the follower's copy node was at vss.
 The drain was still rising through 0.40 V at the end of the run, and the growth and decay rows were not measured.
 The clamp did not act there, because filt stayed above lsout.
-The fix is the slew boost, with the repeated run of longer lead.
+The fix is the slew boost, with the repeated run with more settling cycles.
 
 The bias-loop bench stopped at code 23 at tt with no DC operating point, at code 30 at ss_1p08v_0c, and at ff_1p32v_70c with a loop gain that never fell below 1.
 Run at reltol=1e-4 it gave every code at ff_1p32v_70c but stopped at tt and ss_1p08v_0c, and before the clamp was added it gave every code at tt.
@@ -180,8 +180,8 @@ The bias-loop row therefore stays open at tt and ss_1p08v_0c for the final core.
      - 0.088, 0.087
      - 0.142, 0.139
    * - drain within 5 mV from cycle, 400 mV
-     - 243, over the 200-cycle lead
-     - 274, with a 400-cycle lead
+     - 243, over the 200 settling cycles
+     - 274, with 400 settling cycles
    * - decay over 100 cycles at 400 mV (uV)
      - 927 (not valid, drain unsettled)
      - 1141.7
@@ -192,10 +192,10 @@ The bias-loop row therefore stays open at tt and ss_1p08v_0c for the final core.
      - 0.012, 0.002 (cycles 200 to 300)
      - 0.027, 0.026
 
-The tt run was made before the repeated run with a longer lead was added, so it stopped at the 400 mV preload, and its 400 mV figures are read from that run's waveform.
+The tt run was made before the repeated run with more settling cycles was added, so it stopped at the 400 mV preload, and its 400 mV figures are read from that run's waveform.
 There the gate DC was still falling toward vss with lsout at its floor, and the drain was drain-limited (trough 13 mV) at 0.48 V.
 This is the case of the class-C gate DC reaching vss near the preloaded amplitude with the 1 um M1, which the servo cannot move, because no driver of R_b can hold the gate below vss.
-At ss_1p08v_0c the 300 mV drive also needed the longer lead (drain unsettled at cycle 212), and the bench then ran past its 40 minutes, so signoff stopped it before the I1/I0 figure and the run at the trip amplitude; the growth and decay figures above come from that run's log, and signoff recorded the rows as not measured.
+At ss_1p08v_0c the 300 mV drive also needed more settling cycles (drain unsettled at cycle 212), and the bench then ran past its 40 minutes, so signoff stopped it before the I1/I0 figure and the run at the trip amplitude; the growth and decay figures above come from that run's log, and signoff recorded the rows as not measured.
 The drain headroom at the first trip is therefore not measured yet, and the settle bench needs either a longer time limit or a shorter lead, for example a preload of the gate's class-C level.
 The settle bench was not run at ff_1p32v_70c.
 

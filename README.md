@@ -70,7 +70,7 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | whole-circuit function | 1 | 1 | 0 (miss) | no figure | extracted |
 | hold bench cases (7) | all 1 | all 1 | | | schematic |
 
-The settle figures were taken on the schematics (`--schematic`) with a lead of 120 cycles, before the lead became 160 cycles; at ss the decay and fundamental runs were stopped before they ended.
+The settle figures were taken on the schematics (`--schematic`) with 120 settling cycles before the window, before that became 160; at ss the decay and fundamental runs were stopped before they ended.
 The whole-circuit bench runs at 256 points a cycle and fails a run in which a result latch changes state against its input.
 Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 8 mV below the trip, releases por_n after 5.5 ms, and at every corner det rose at the trip, valid followed 258 cycles later and the code stepped to 30.
 The boost release and the first step come together at valid and change one clk_out period by 0.5 to 0.6 us.
