@@ -73,7 +73,7 @@ Preloaded runs
 A preload leaves the gate DC at its rest level, so M1's class-C current pulls the drain down within ten cycles, and lsout falls to its floor through the fast path and the boost.
 The gate DC must then fall to its class-C level through R_b, with only the gate's own voltage across the line, so the last part of the approach takes a few time constants of R_b and the gate's capacitance (about 90 cycles at ss_1p08v_0c).
 At the 400 mV preload at ss_1p08v_0c (code 16) the gate DC ends at 25 mV, and the drain stayed within 5 mV of its rest value only from cycle 251 on.
-The settle bench therefore measures from cycle 200 only if every cycle mean of the drain from there to the end of the window lies within 5 mV of the window's last tenth, and otherwise repeats the run once with a lead of 100 cycles past the cycle where the drain settled, at most 500.
+The settle bench therefore measures from cycle 200 only if every cycle mean of the drain from there to the end of the window lies within 5 mV of the window's last tenth, and otherwise repeats the run once with its window starting 100 cycles past the cycle where the drain settled, at most 500.
 It prints the cycle from which the drain stays within 5 mV, the settling cycles used, and the drain DC, trough and crest, the gate DC and lsout over the measurement window at both preloads.
 A last run at full code and the trip amplitude prints the same levels for the drain headroom at the first trip.
 In the first cycle after the kick the gate DC lay below its rest level by about the preloaded amplitude (-0.095 V at 400 mV, ss_1p08v_0c), probably because the kick across the motional capacitor leaves its charge on xin until R_x restores it.
@@ -196,7 +196,7 @@ The tt run was made before the repeated run with more settling cycles was added,
 There the gate DC was still falling toward vss with lsout at its floor, and the drain was drain-limited (trough 13 mV) at 0.48 V.
 This is the case of the class-C gate DC reaching vss near the preloaded amplitude with the 1 um M1, which the servo cannot move, because no driver of R_b can hold the gate below vss.
 At ss_1p08v_0c the 300 mV drive also needed more settling cycles (drain unsettled at cycle 212), and the bench then ran past its 40 minutes, so signoff stopped it before the I1/I0 figure and the run at the trip amplitude; the growth and decay figures above come from that run's log, and signoff recorded the rows as not measured.
-The drain headroom at the first trip is therefore not measured yet, and the settle bench needs either a longer time limit or a shorter lead, for example a preload of the gate's class-C level.
+The drain headroom at the first trip is therefore not measured yet, and the settle bench needs either a longer time limit or fewer settling cycles, for example a preload of the gate's class-C level.
 The settle bench was not run at ff_1p32v_70c.
 
 With M1 at w=0.5 um (scratch runs of the negres deck, not kept) the servo holds the drain at 0.531 V at tt, 0.529 V at ss_1p08v_0c and 0.530 V at ff_1p32v_70c, with lsout at 0.310, 0.375 and 0.235 V.
