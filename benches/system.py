@@ -59,6 +59,9 @@ END_WAIT = 320
 FIRST_WAIT = 48
 CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10
+# the logic's supply decays through the logic's own leakage once the header opens, which at
+# ss_1p08v_0c took about 1.5 ms to pass 0.1 V; it is judged over the last cycles of the window
+SUPPLY_END_CYCLES = 20
 
 # result latches, input and output
 LATCHES = [("code_in4", "code4"), ("code_in3", "code3"), ("code_in2", "code2"), ("code_in1", "code1"),
@@ -418,10 +421,11 @@ def end_game(corner, per_volt, trip_gate, release_gate, settled, gate_dc):
     if time[-1] < stop:
         print(f"end game: the run ended before the {CLEAN_CYCLES} cycles after done")
         return False, None
-    logic_supply = xo.average(time, wave["vdd_logic"], start, stop)
+    logic_supply = xo.average(time, wave["vdd_logic"], stop - SUPPLY_END_CYCLES * xo.PERIOD, stop)
     print(f"vdd_logic_after_done_v = {logic_supply:.4f}")
+    print(f"vdd_logic_window_v = {xo.average(time, wave['vdd_logic'], start, stop):.4f}")
     if logic_supply > 0.1:
-        print("end game: the logic's supply did not collapse after done")
+        print(f"end game: the logic's supply had not collapsed {CLEAN_CYCLES + COLLAPSE_CYCLES} cycles after done")
         ok = False
     held = {code_at(wave, vdd, index) for index in range(np.searchsorted(time, t_done + 1e-6), len(time))}
     if held != {final}:
