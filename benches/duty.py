@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CODE = 18
 GATE_AMPLITUDE = 0.290
 AMPLITUDE_WINDOW = (0.250, 0.400)
-SETTLE_CYCLES = 100
+# xin's dc settled within two cycles of the kick and the drain within about 20 (tt)
+SETTLE_CYCLES = 40
 MEASURE_CYCLES = 12
 SAVED = ["clk_out", "gate", "xin", "xout", "squarer"]
 PROBES = ["v(clk_out)", "v(xdut.xcore.gate)", "v(xin)", "v(xout)", "i(v.xdut.vsquarer)"]
@@ -65,7 +66,7 @@ def main():
     # a kick alone from the rest bias pulled xin's dc 110 mV low for over 100 cycles at
     # ss_1p08v_0c, which moves the duty cycle, so the bias starts at the model's class-c level
     try:
-        gate_dc = model.CornerModel(os.environ).oscillator.operating(CODE, GATE_AMPLITUDE)[0]
+        gate_dc = model.corner_model(os.environ).oscillator.operating(CODE, GATE_AMPLITUDE)[0]
     except model.gm.ModelError as err:
         raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
     print(f"gate_dc_model_v = {gate_dc:.4f}")

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import preload
+import shared
 import xo
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +20,8 @@ DRAIN_VOLTAGES = ["0.025", "0.05", "0.1", "0.2", "0.4", "0.6", "0.9"]
 # the drain target, where the class-C gate DC limit is read off the sweep
 ZERO_DRAIN = "0.53"
 DRIVE_GATE = 0.300
-DRIVE_SETTLE_CYCLES = 100
+# xin's dc settled within two cycles of the kick and the drain within about 20 (tt)
+DRIVE_SETTLE_CYCLES = 40
 DRIVE_MEASURE_CYCLES = 20
 DRIVE_POINTS_PER_CYCLE = [250, 330, 450]
 
@@ -409,6 +411,11 @@ class CornerModel:
         return gm.search(self.oscillator, self.start, trip, w_cycles, min_code, timeout_cycles, release)
 
 
+def corner_model(environment):
+    """The corner's CornerModel, built once for all benches at the corner."""
+    return shared.once("model", (), lambda: CornerModel(environment), environment)
+
+
 def drive_run(corner, code, amplitude, per_volt, cycles):
     """Preloaded whole-circuit run for the core current at a gate amplitude.
 
@@ -443,7 +450,7 @@ def settled_search(corner_env, trip=gm.TRIP_GATE, release=None):
 
     Like the logic, a search whose first trip comes after the timeout ends at MIN_CODE.
     """
-    return CornerModel(corner_env).search(trip, release=release)
+    return corner_model(corner_env).search(trip, release=release)
 
 
 def settled_code(corner_env, trip=gm.TRIP_GATE, release=None):
@@ -452,7 +459,7 @@ def settled_code(corner_env, trip=gm.TRIP_GATE, release=None):
 
 def main():
     started = os.times().elapsed
-    model = CornerModel(os.environ)
+    model = corner_model(os.environ)
     device = model.device
     print(f"fit_vt_v = {device.vt:.4f}")
     print(f"fit_slope_mv = {device.slope * 1e3:.2f}")

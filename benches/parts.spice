@@ -10,6 +10,9 @@ C0 xin xout 1.5p
 
 * crystal with a charge kick on its motional capacitor, which sets the
 * motional energy at the start of a run without disturbing the operating point
+* the kick moves its charge from xout round the motional branch to xin, as the motional current
+* does; drawn from xin, it left that charge on xin's load once the oscillation settled about its
+* mean, which moved xin's dc by about 0.3 V and xout's by as much the other way for 100 cycles
 * a kick at the first time point stalled the step at ff, so it waits 1 us and ramps over 100 ns
 * a second kick of vcm2 at tsecond, a whole number of cycles after the first, lands on the
 * same phase of the motional charge and so changes the amplitude by vcm2
@@ -17,9 +20,9 @@ C0 xin xout 1.5p
 Rm xout m1 50k
 Lm m1 m2 9436.27
 Cm m2 xin 2.5f
-Ikick xin m2 pwl(0 0 {tfirst} 0 {tfirst+0.1u} {2.5f*vcm/tkick} {tfirst+tkick} {2.5f*vcm/tkick}
+Ikick xout m2 pwl(0 0 {tfirst} 0 {tfirst+0.1u} {2.5f*vcm/tkick} {tfirst+tkick} {2.5f*vcm/tkick}
 + {tfirst+tkick+0.1u} 0)
-Isecond xin m2 pwl(0 0 {tsecond} 0 {tsecond+0.1u} {2.5f*vcm2/tkick} {tsecond+tkick} {2.5f*vcm2/tkick}
+Isecond xout m2 pwl(0 0 {tsecond} 0 {tsecond+0.1u} {2.5f*vcm2/tkick} {tsecond+tkick} {2.5f*vcm2/tkick}
 + {tsecond+tkick+0.1u} 0)
 C0 xin xout 1.5p
 .ends xtal_kick

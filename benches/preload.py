@@ -3,6 +3,7 @@
 import os
 from pathlib import Path
 
+import shared
 import xo
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,7 +13,9 @@ POINTS_PER_CYCLE = 250
 # points and gets past it, and costs the envelope nothing
 RETRY_POINTS = (POINTS_PER_CYCLE, 290, 330)
 
-# nA currents need a tighter abstol, and the default one stalls the step at logic edges
+# nA currents need a tighter abstol, and the default one stalls the step at logic edges; a reltol
+# of 1e-3 halved the time of a preloaded run, but stalled the step at the supply node within
+# 0.2 to 1.7 ms at tt, where 1e-4 ran on
 OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16 gmin=1e-18 num_threads=1"
 SAVED = ["xin", "xout", "gate", "shift", "m1"]
 # the drain servo's target and the lowest level that its output reaches
@@ -104,6 +107,10 @@ def run(corner, name, code, vcm, cycles, det_en=0, initial=""):
 
 def kick(corner, code=31):
     """Gate amplitude per volt of motional-capacitor preload, and gate over xin amplitude."""
+    return shared.once("kick", (code,), lambda: kick_run(corner, code))
+
+
+def kick_run(corner, code):
     time, wave = run(corner, "kick", code, 2000, 14)
     gate = xo.cycle_amplitudes(time, wave["gate"], 6 * xo.PERIOD, 6).mean()
     xin = xo.cycle_amplitudes(time, wave["xin"], 6 * xo.PERIOD, 6).mean()

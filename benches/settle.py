@@ -15,11 +15,11 @@ import xo
 
 # a kick alone leaves the gate dc at its rest level, and the class-c drop must then pass through
 # r_b with lsout at its floor, which took 180 to 280 cycles; so the gate, lsout and the drain
-# start at the model's class-c levels for the preload, after which the drain settled within 114
-# to 132 cycles at tt and ss (schematic). The window starts only once every cycle
-# mean of the drain has stayed within 5 mV of the rest value, and a run that has not settled by
-# SETTLE_CYCLES is repeated once with a longer lead
-SETTLE_CYCLES = 160
+# start at the model's class-c levels for the preload, after which the drain settled within about
+# 20 cycles at tt (114 to 132 while the kick still moved xin's and xout's dc). The window starts
+# only once every cycle mean of the drain has stayed within 5 mV of the rest value, and a run that
+# has not settled by SETTLE_CYCLES is repeated once with a longer lead
+SETTLE_CYCLES = 60
 LONGEST_SETTLE = 500
 MEASURE_CYCLES = 100
 DRAIN_TOLERANCE = 5e-3
@@ -83,7 +83,7 @@ def main():
     fall = trip.ramp(corner, "ramp_down", trip.ramp_points(trip_xin, trip.FALL), False)
     release_gate = fall["amplitude"] * gate_over_xin
     print(f"release_gate_mv = {release_gate * 1e3:.2f}")
-    corner_model = model.CornerModel(os.environ)
+    corner_model = model.corner_model(os.environ)
     code = corner_model.search(trip_gate, release=release_gate).code
     print(f"code = {code}")
     oscillator = corner_model.oscillator

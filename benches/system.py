@@ -35,12 +35,12 @@ OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-14 chgtol=1e-16 gmin=1e-18
 
 RAMP = 100e-6
 POR_RELEASE = 300e-6
-# run 1 releases por_n once the bias and xin's dc have settled from the kick: xin's dc came
-# 26 mV low at 0.5 ms after a kick during the supply ramp, which the negative-peak detector
-# reads as amplitude
-RUN1_POR_RELEASE = 5.5e-3
+# run 1 releases por_n once the drain has settled from the kick (within about 20 cycles at tt,
+# with xin's dc within 1 mV after two), and starts BELOW_TRIP under the trip, which the
+# amplitude crossed at about 1 mV a millisecond with the boost at tt
+RUN1_POR_RELEASE = 1.0e-3
 CONFIRM_CYCLES = 256
-BELOW_TRIP = 0.008
+BELOW_TRIP = 0.004
 TRIP_TOLERANCE = 0.002
 # run 1 gives up when det has not risen within TRIP_WINDOW cycles of the start (the trip came
 # about 125 cycles after reset at tt), or valid within VALID_WINDOW cycles of det
@@ -48,14 +48,13 @@ TRIP_WINDOW = 300
 VALID_WINDOW = CONFIRM_CYCLES + 40
 # run 2 starts ABOVE_TRIP over the trip; the search steps about 61 cycles in, and SECOND_KICK
 # cycles after the first kick the amplitude is kicked down to BELOW_RELEASE under where det falls;
-# the amplitude grew by 4 mV between the kicks at tt while the bias recovered from the first one
-# the kick leaves xin's dc up to 0.24 V low, recovering with a time constant of about 2 ms, so the
-# wait after the step lets it settle within about 0.5 mV before det is sampled
+# det fell 59 to 102 cycles after the step (tt, ss), so the logic waits END_WAIT cycles after
+# the step before it samples det
 ABOVE_TRIP = 0.001
 BELOW_RELEASE = 0.008
 KICK_START = 1e-6
 SECOND_KICK = 66
-END_WAIT = 320
+END_WAIT = 192
 FIRST_WAIT = 48
 CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10
@@ -465,7 +464,7 @@ def main():
     # both runs start the bias at the model's class-c level for their code and amplitude, because a
     # kick from the rest bias, or during the supply ramp, swung the drain to a rail that the slow
     # servo left only after hundreds of cycles (ss_1p08v_0c, schematic)
-    corner_model = model.CornerModel(os.environ)
+    corner_model = model.corner_model(os.environ)
     oscillator = corner_model.oscillator
     start_state = model.gm.BOOST if model.gm.BOOST in oscillator.dac_current else 31
     try:

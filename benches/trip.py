@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import preload
+import shared
 import xo
 
 LOW = 0.280
@@ -103,6 +104,10 @@ def tripped(time, det, vdd, cycles=CYCLES):
 
 def rise(corner):
     """Lowest held xin amplitude at which det ends high, by bisection."""
+    return shared.once("rise", (), lambda: rise_runs(corner))
+
+
+def rise_runs(corner):
     def high(amplitude):
         folder = corner.folder / f"trip_{amplitude * 1e6:.0f}uv"
         xo.run_ngspice(deck(corner, amplitude), folder, "run")
@@ -193,6 +198,11 @@ def ramp_edge(time, wave, vdd, points, rising):
 
 
 def ramp(corner, name, points, rising):
+    """The edge of det on a slow ramp of the xin amplitude through the given points."""
+    return shared.once("ramp", (name, points, rising), lambda: ramp_run(corner, name, points, rising))
+
+
+def ramp_run(corner, name, points, rising):
     folder = corner.folder / name
     xo.run_ngspice(ramp_deck(corner, points), folder, "run")
     time, wave = xo.read_wrdata(folder / "run.dat", RAMP_PROBES)
