@@ -37,12 +37,14 @@ snapshots: layout
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration runs, and the target fails after them if any failed
 signoff: layout
 	@mkdir -p build
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@failed=""; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 # each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings
 CROSSING_CORNERS := ff_1p08v_70c ss_1p08v_70c ss_bcs_1p08v_0c ff_wcs_1p32v_70c

@@ -199,9 +199,18 @@ RNEG_STATES = [("boost", 1, 1), ("full", 0, 1), ("full_detector_off", 0, 0)]
 RNEG_DRAIN_TOLERANCE = 0.02
 
 
+# the drain's rest lies within DRAIN_REST_WINDOW of the servo's target; when newton finds another
+# rest from the gate's nodeset, the op is repeated from these offsets of it
+DRAIN_REST_WINDOW = 0.05
+GATE_NODESET_OFFSETS = [0.02, 0.04, 0.06, 0.08, 0.1, -0.02, -0.04, -0.06]
+
+
 def rneg_deck(header, netlist, vdd, gate_rest=None):
+    gate_start = preload.DRAIN_TARGET if gate_rest is None else gate_rest
+    offsets = " ".join(f"{offset:g}" for offset in GATE_NODESET_OFFSETS)
     runs = "\n".join(f"""alterparam boost = {boost}
 alterparam detector = {detector}
+alterparam gate_ns = {gate_start:.4f}
 reset
 op
 if abs(v(xdut.xcore.gate) - v(xdut.xcore.lsout)) > 5m
@@ -209,21 +218,30 @@ if abs(v(xdut.xcore.gate) - v(xdut.xcore.lsout)) > 5m
   option pivrel=1e-3 pivtol=1e-15
   op
 end
+if abs(v(xout) - {preload.DRAIN_TARGET}) > {DRAIN_REST_WINDOW}
+  foreach offset {offsets}
+    let nodeset_now = {gate_start:.4f} + $offset
+    alterparam gate_ns = $&nodeset_now
+    reset
+    op
+    if abs(v(xout) - {preload.DRAIN_TARGET}) <= {DRAIN_REST_WINDOW}
+      break
+    end
+  end
+end
 let drain_now = v(xout)
 echo "transistor_drain {state} $&drain_now"
 ac lin 1 32768 32768
 let rneg_now = -real(v(xin) - v(xout))
 echo "transistor_rneg {state} $&rneg_now"
 """ for state, boost, detector in RNEG_STATES)
-    gate_nodeset = ("" if gate_rest is None else
-                    f" v(xdut.xcore.gate)={gate_rest:.4f} v(xdut.xcore.lsout)={gate_rest:.4f}")
     return f"""GATXO transistor negative resistance at full code
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/gatxo.spice
 .include {ROOT}/benches/parts.spice
 
-.param boost=1 detector=1
+.param boost=1 detector=1 gate_ns={gate_start:.4f}
 Vdd vdd_src 0 {{vdd}}
 Rdd vdd_src vdd 10
 Cdd vdd 0 1n
@@ -242,8 +260,10 @@ Itest xout xin dc 0 ac 1
 * with the detector enabled the operating point can fall back to a pseudo-transient one that
 * is not at rest (gate away from lsout); the pivot thresholds avoid it, with a retry on others
 * the drain and its filter start at the servo's target and the gate line at the operating deck's
-* rest level, without which newton found a rest with the drain collapsed at ss_1p08v_0c
-.nodeset v(xout)=0.53 v(xdut.xcore.filt)=0.53{gate_nodeset}
+* rest level, without which newton found a rest with the drain collapsed at ss_1p08v_0c; at tt it
+* still found one at full code with the detector on (drain 0.075 V) from gate nodesets of 0.25 to
+* 0.35 V and at 0.45 V, and the rest at 0.388 V, so other nodesets are tried in turn
+.nodeset v(xout)={preload.DRAIN_TARGET} v(xdut.xcore.filt)={preload.DRAIN_TARGET} v(xdut.xcore.gate)={{gate_ns}} v(xdut.xcore.lsout)={{gate_ns}}
 .options num_threads=1 pivrel=1e-5 pivtol=1e-17
 .control
 {runs}.endc

@@ -1,7 +1,7 @@
 """Whole-circuit runs with the search logic co-simulated in Icarus.
 
 Run 1 starts with the supply up, the bias at the model's class-C level and the crystal preloaded
-8 mV below the detector's trip, releases por_n once the bias has settled, and goes to the trip,
+4 mV below the detector's trip, releases por_n once the drain has settled, and goes to the trip,
 valid and the first step. Run 2
 starts one code above the settled code, kicked just above the trip, steps to the settled code,
 is kicked below the level where det falls, and goes to det falling, done, det_en low and 100
@@ -39,7 +39,10 @@ POR_RELEASE = 300e-6
 # with xin's dc within 1 mV after two), and starts BELOW_TRIP under the trip, which the
 # amplitude crossed at about 1 mV a millisecond with the boost at tt
 RUN1_POR_RELEASE = 1.0e-3
-CONFIRM_CYCLES = 256
+# the co-simulated logic confirms the trip over 64 cycles instead of its 256, as the end game
+# waits END_WAIT cycles instead of W: the analog chain from the trip to valid is the same, and
+# the logic bench runs the full counts in Icarus
+CONFIRM_CYCLES = 64
 BELOW_TRIP = 0.004
 TRIP_TOLERANCE = 0.002
 # run 1 gives up when det has not risen within TRIP_WINDOW cycles of the start (the trip came
@@ -292,11 +295,11 @@ def excursions(time, xin, vref, start, cycles):
 
 
 def first_trip(corner, per_volt, trip_xin, trip_gate, gate_dc):
-    """Run 1: the crystal kicked 8 mV below the trip with the bias at its class-C level for full
+    """Run 1: the crystal kicked 4 mV below the trip with the bias at its class-C level for full
     code with the boost, then por_n, the trip, valid and the first step."""
     vdd = corner.vdd
     stages = [("det", RUN1_POR_RELEASE + TRIP_WINDOW * xo.PERIOD), ("clk_valid", VALID_WINDOW * xo.PERIOD)]
-    time, wave = run(corner, "first_trip", "gatxo_cal", {}, (trip_gate - BELOW_TRIP) / per_volt,
+    time, wave = run(corner, "first_trip", "gatxo_cal", {"CONFIRM": CONFIRM_CYCLES}, (trip_gate - BELOW_TRIP) / per_volt,
                      0, stages, 10 * xo.PERIOD, por_release=RUN1_POR_RELEASE,
                      initial=preload.bias_preload(gate_dc, core="xdut.xanalog.xcore"))
     ok = True
@@ -340,7 +343,7 @@ def first_trip(corner, per_volt, trip_xin, trip_gate, gate_dc):
         return False
     print(f"det_to_valid_cycles = {(t_valid - t_det) / xo.PERIOD:.1f}")
     if t_valid - t_det < CONFIRM_CYCLES * xo.PERIOD:
-        print("first trip: valid rose less than 256 cycles after det")
+        print(f"first trip: valid rose less than {CONFIRM_CYCLES} cycles after det")
         ok = False
 
     after_reset = np.searchsorted(time, start)
