@@ -2,7 +2,7 @@ CONFIG := signoff/gatxo.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: all system tt test pytest signoff layout snapshots crossings trip-mismatch clean
+.PHONY: all system tt test pytest signoff gds layout snapshots crossings trip-mismatch clean
 
 # the whole circuit with its search logic, at the typical corner
 all: system
@@ -18,14 +18,17 @@ tt:
 
 test: pytest signoff
 
-# drawn cells; the kit's PCells share temporary files in TMPDIR, so the scripts run one at a time
+# drawn cells; the kit's PCells write temporary files of fixed names in TMPDIR, so each script
+# runs with a folder of its own (faults are built in parallel)
 LAYOUTS := gatxo_dac gatxo_core
 
-# the benches simulate the extractions without their dummy transistors
-layout:
+gds:
 	@for cell in $(LAYOUTS); do \
-		python3 layout/$$cell.py || exit 1; \
+		scratch=$$(mktemp -d) && TMPDIR=$$scratch python3 layout/$$cell.py && rm -rf $$scratch || exit 1; \
 	done
+
+# the benches simulate the extractions without their dummy transistors
+layout: gds
 	@for cell in $(LAYOUTS); do \
 		signoff extract signoff/$$cell.toml > /dev/null || exit 1; \
 		python3 layout/prune.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
