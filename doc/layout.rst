@@ -1,11 +1,13 @@
 Drawn cells
 ===========
 
-The core and dac blocks are leaf cells drawn by klayout.db scripts (layout/gatxo_core.py, layout/gatxo_dac.py) from the kit's SG13_dev PCells, placed by hand with straight straps. ``make layout`` writes build/gds/gatxo_dac.gds and build/gds/gatxo_core.gds, one script after the other, because the PCell library writes temporary files in TMPDIR. ``make snapshots`` renders the pictures below. The GDS is never committed.
+The core and dac blocks are leaf cells drawn by klayout.db scripts (layout/gatxo_core.py, layout/gatxo_dac.py) from the kit's SG13_dev PCells, placed by hand with straight straps. ``make gds`` writes build/gds/gatxo_dac.gds and build/gds/gatxo_core.gds, each script with a temporary folder of its own as TMPDIR, because the PCell library writes temporary files of fixed names there and two drawings at once (planted faults are built in parallel) broke one another. ``make layout`` then extracts both cells with ``signoff extract`` and writes the netlists that the benches simulate to build/pex (layout/prune.py). ``make snapshots`` renders the pictures below. The GDS is never committed.
 
 Each cell has its own configuration of kind analog (signoff/gatxo_dac.toml, signoff/gatxo_core.toml) that includes a limits file of the cell's name and judges DRC, LVS, extraction and one row on that block alone. The main configuration takes both cells by their layout keys, so every bench of signoff/gatxo.toml simulates the extracted core and DAC, with the other blocks from their schematics.
 
 The extraction gives each rhigh body's capacitance to a node that nothing else touches. Such a node has no dc path, and the core bench's operating point then fell back to ngspice's transient solution at tt and gave a negative resistance of −28 kOhm. Every simulation therefore runs with rshunt of 1e15 Ohm, which gives those nodes a dc path and loads the nA nodes of the circuit by under a femtoampere. A bench finds a device of a drawn cell (M1, for its drain current) by its terminals and model, because the extraction renames the devices and may swap drain and source.
+
+layout/prune.py leaves out the dummy transistors (all four terminals on one net) and writes units in parallel (the same four nets, model and sizes) as one instance with m set to their count, as LVS merges them: the DAC's 48 boost units, its binary groups and its iref diodes, and the core's two boost-limit sinks. The circuit is the same; the negres bench gave the same full-code figures to five digits before and after (441.71, 367.2 and 428.66 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c). The kit scales a device's threshold mismatch by 1/sqrt(m w l), so a merged group keeps the spread of its sum, and only the spread among the units of one group, which switch together, is no longer drawn; the DAC's own configuration simulates Magic's full extraction with every unit. The first 0.6 ms of the settle bench's 250 mV run at tt took 26% less time with the merged units (35 against 47 s).
 
 DAC
 ---

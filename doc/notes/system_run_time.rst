@@ -23,3 +23,10 @@ KLU cut the factoring time by a third but the whole run by 1%, and a trtol of 20
 A maximum step of a 256th of a cycle took 31,050 points (about 475 a cycle) and 21% less time.
 The whole bench then ran at tt without a stall and with the same figures as at 512 points (function met, t_trip 8.31 against 8.13 ms, 258.6 cycles from det to valid, 190.8 nA), and run 1 at ss_1p08v_0c ran to its planned end, so the bench runs at 256 points a cycle.
 The supply current after done was averaged over 50 cycles instead of 100 for a while, which changed it by under 0.01 nA at tt; at ss_1p08v_0c the logic's switched supply then averaged 0.131 V over cycles 10 to 60 after done, against the bench's 0.1 V, because it discharges slowly at 0 C, so the window is back at 100 cycles.
+
+Counts of the co-simulated logic
+--------------------------------
+
+The whole of CI took 357 minutes of processor time on 8 cores (.ci/run on a clean clone, with the old kick), and the system bench took about 187 of them: run 1 waited 5.5 ms before it released por_n and then 256 cycles from det to valid, and run 2 waited 320 cycles after the step.
+With the kick that no longer moves xin's dc (bench kick note), run 1 releases por_n at 1 ms and starts 4 mV below the trip, and run 2 waits 192 cycles after the step.
+The co-simulated logic of run 1 confirms the trip over 64 cycles instead of 256 (its CONFIRM parameter), as run 2's logic already waits END_WAIT cycles instead of W: the analog chain from the trip through det, the logic's count and valid to the first step is the same, and the logic bench runs the full counts in Icarus.
