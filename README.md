@@ -41,7 +41,7 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
+The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to this one; the system and settle rows from this commit's benches), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
@@ -49,9 +49,9 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | negative resistance at full code with the boost | >= 250 kOhm (plan 430) | 441.7 | 367.2 | 428.7 | extracted |
 | negative resistance, core configuration | >= 250 kOhm | 447.5 | 375.0 | 437.7 | extracted core |
 | settled code (model's search, transistor trip and release) | | 16 | 17 | 16 | model |
-| growth over 100 cycles from 250 mV | >= 1 uV | 398 | 337 | 507 | schematic |
-| decay over 100 cycles from 400 mV | >= 1 uV | 1167 | | 1432 | schematic |
-| fundamental over dc at 300 mV | >= 1.5 | 1.77 | | 1.74 | schematic |
+| growth over 100 cycles from 250 mV | >= 1 uV | 365 | | | extracted |
+| decay over 100 cycles from 400 mV | >= 1 uV | 1177 | | | extracted |
+| fundamental over dc at 300 mV | >= 1.5 | 1.77 | | | extracted |
 | duty cycle into 100 fF | 40 to 60 % | 48.0 | 49.3 | 48.1 | extracted |
 | squarer alone, duty at 300 mV | 45 to 55 % | 50.3 | 51.1 | 48.8 | schematic squarer |
 | squarer's own current at 300 mV | <= 15 nA (tt) | 13.4 | 10.4 | 34.4 | schematic squarer |
@@ -64,18 +64,18 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | calibration done from thermal noise | <= 6 s | 4.33 | 4.11 | 4.33 | model |
 | model against transistors, core I1 | <= 10 % | 0.43 | 0.32 | 1.65 | model and extracted |
 | core loss at the drain's 0.53 V | (plan 25 kOhm) | 22.9 | | | model deck, extracted |
-| drain at the first trip, dc, trough, crest | | 0.527, 0.037, 0.993 | 0.525, 0.059, 0.955 | 0.533, 0.041, 1.015 | extracted |
-| clk_out period change at the boost release and first step | | 495 ns | 607 ns | 580 ns | extracted |
-| supply current after calibration | <= 200 nA | 163.5 | 179.4 | | extracted |
-| whole-circuit function | 1 | 1 | 0 (miss) | no figure | extracted |
+| drain at the first trip, dc, trough, crest | | 0.523, 0.038, 0.983 | 0.527, 0.061, 0.953 | 0.532, 0.041, 1.013 | extracted |
+| clk_out period change at the boost release and first step | | 537 ns | 636 ns | 608 ns | extracted |
+| supply current after calibration | <= 200 nA (tt) | 163.5 | 179.4 | 199.0 | extracted |
+| whole-circuit function | 1 | 1 | 1 | 1 | extracted |
 | hold bench cases (7) | all 1 | all 1 | | | schematic |
 
-The settle figures were taken on the schematics (`--schematic`) with 120 settling cycles before the window, before that became 160; at ss the decay and fundamental runs were stopped before they ended.
+The settle figures come from one run at tt (extracted core and DAC, 60 settling cycles, repeated with 200 where the drain had not settled); the other corners run in CI.
 The whole-circuit bench runs at 256 points a cycle and fails a run in which a result latch changes state against its input.
-Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 8 mV below the trip, releases por_n after 5.5 ms, and at every corner det rose at the trip, valid followed 258 cycles later and the code stepped to 30.
-The boost release and the first step come together at valid and change one clk_out period by 0.5 to 0.6 us.
-Run 2 ended at the settled code at tt and ss; at ss the logic's switched supply averaged 0.131 V over the 50 cycles after done against the bench's 0.1 V, and at ff the end game stalled or its result latches switched against their inputs, as the pending list says.
-The drain's trough at the first trip lies at 37 to 59 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.015 V, 0.305 V below vdd.
+Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 4 mV below the trip, releases por_n after 1 ms, and at every corner det rose, valid followed 66.5 cycles later (the co-simulated logic confirms over 64 cycles; the logic bench runs the full 256) and the code stepped to 30.
+The boost release and the first step come together at valid and change one clk_out period by 0.54 to 0.64 us.
+Run 2 ended at the settled code at every corner, with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
+The drain's trough at the first trip lies at 38 to 61 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.013 V, 0.307 V below vdd.
 The misses stand on the pending list with their reasons, and the design notes in doc/notes record what was tried.
 
 ## Blocks
