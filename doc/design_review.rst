@@ -64,7 +64,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
      - minor
      - At power-up the hold node reads as a large amplitude for a few ms, and squarer edges in that window could raise valid.
      - det is accepted only when it is high at two samples 256 cycles apart, behind a reset synchroniser. det_en is held low while por_n is low, so the hold node stays preset through reset.
-     - logic bench case startup_glitch; system run 1 holds por_n until the bias and xin's dc have settled, and checks that det stays low through reset, does not rise before xin's trough reaches the trip and that valid follows det by at least 256 cycles
+     - logic bench case startup_glitch; system run 1 holds por_n until the bias and xin's dc have settled, and checks that det stays low through reset, does not rise before xin's trough reaches the trip and that valid follows det by at least the confirm count (64 cycles in the co-simulated logic; the logic bench runs the full 256)
    * - R11
      - minor
      - A detector stuck high would take the search down to a code that barely sustains oscillation.

@@ -14,4 +14,4 @@ Three benches failed on it (schematic runs with the servo, 0.5 um M1 and the boo
 The fix is to start the bias where the kicked amplitude needs it.
 Each of these benches takes the gate dc of the class-C balance at its code and amplitude from the model (CornerModel.oscillator.operating), and starts the gate and lsout at that level, no lower than 10 mV, and the drain and its filter at the servo's 0.53 V, by an .ic line.
 System run 1 now starts with the supply up and the bias at the level for full code with the boost, instead of kicking during the supply ramp; the powerup bench covers the ramp.
-With the preload the settle bench's drain came within 5 mV of rest after 89 to 132 cycles (tt, ss_1p08v_0c and ff_1p32v_70c, schematic), so the settle bench now waits 160 cycles before its window, and the duty cycle at ss_1p08v_0c is 49.3% (extracted core and DAC).
+With the preload the settle bench's drain came within 5 mV of rest after 89 to 132 cycles (tt, ss_1p08v_0c and ff_1p32v_70c, schematic), so the settle bench waited 160 cycles before its window, and the duty cycle at ss_1p08v_0c was 49.3% (extracted core and DAC). The bench kick note tells why the drain settled so slowly, and how the settling cycles came down to 60.
