@@ -55,7 +55,7 @@ Xpins xin xout 0 pins
 C0 xin xout 1.5p
 
 {nodeset}
-.options num_threads=1
+.options num_threads=1{REST_OPTIONS if analysis == "rest" else ""}
 .control
 set wr_singlescale
 {ANALYSES[analysis]}
@@ -71,6 +71,9 @@ set wr_singlescale
 # fail on it, ngspice falls back to a transient, and 50 ms of that, five times the core's start-up
 # limit, ends at rest where the default 10 us did not
 OPTRAN_S = 50e-3
+# that transient stalled its step at the supply node at code 21 (tt and ss_1p08v_0c, extracted DAC
+# with its parallel units merged) at the default reltol of 1e-3, and reached rest in 2 s at 1e-4
+REST_OPTIONS = " reltol=1e-4"
 ANALYSES = {
     "rest": f"optran 1 1 1 10u {OPTRAN_S:g} 0\nop\nprint all > op.txt",
     "op": "op\nprint all > op.txt",
