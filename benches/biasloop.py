@@ -33,7 +33,7 @@ def broken_netlist(text, name="xm1"):
                     f"{name} xout m1g vss vss sg13_lv_nmos", text)
 
 
-def deck(corner, netlist, code, nodeset="", detector=True, analysis="op"):
+def deck(corner, netlist, code, nodeset="", detector=True, analysis="op", options=""):
     return f"""GATXO bias-loop transmission at code {code}
 .include {corner.header}
 .include {netlist}
@@ -55,7 +55,7 @@ Xpins xin xout 0 pins
 C0 xin xout 1.5p
 
 {nodeset}
-.options num_threads=1{REST_OPTIONS if analysis == "rest" else ""}
+.options num_threads=1{options}
 .control
 set wr_singlescale
 {ANALYSES[analysis]}
@@ -72,8 +72,9 @@ set wr_singlescale
 # limit, ends at rest where the default 10 us did not
 OPTRAN_S = 50e-3
 # that transient stalled its step at the supply node at code 21 (tt and ss_1p08v_0c, extracted DAC
-# with its parallel units merged) at the default reltol of 1e-3, and reached rest in 2 s at 1e-4
-REST_OPTIONS = " reltol=1e-4"
+# with its parallel units merged) at the default reltol of 1e-3 and reached rest in 2 s at 1e-4,
+# while at code 31 (tt) it stalled at 1e-4, so each seed is tried at 1e-3 and then at 1e-4
+REST_OPTIONS = ["", " reltol=1e-4"]
 ANALYSES = {
     "rest": f"optran 1 1 1 10u {OPTRAN_S:g} 0\nop\nprint all > op.txt",
     "op": "op\nprint all > op.txt",
@@ -224,8 +225,10 @@ def main():
     margins, crossings, rest = {}, {}, ""
     for code in range(31, MIN_CODE - 1, -1):
         folder = corner.folder / f"code_{code}"
-        closed = first_solution(lambda seed: deck(corner, corner.netlist, code, seed, analysis="rest"),
-                                [rest, ""] if rest else [""], folder / "rest", "rest", closed_state)
+        seeds = [(seed, options) for options in REST_OPTIONS for seed in ([rest, ""] if rest else [""])]
+        closed = first_solution(lambda seed: deck(corner, corner.netlist, code, seed[0], analysis="rest",
+                                                  options=seed[1]),
+                                seeds, folder / "rest", "rest", closed_state)
         rest = nodeset(closed)
         seed = rest + f"\n.nodeset v(xdut.xcore.m1g)={closed['xdut.xcore.gate']:.9g}"
         values = first_solution(lambda seed: deck(corner, netlist, code, seed), [seed, ""], folder / "op", "op",
