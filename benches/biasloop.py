@@ -73,10 +73,13 @@ set wr_singlescale
 OPTRAN_S = 50e-3
 # that transient stalled its step at the supply node at code 21 (tt and ss_1p08v_0c, extracted DAC
 # with its parallel units merged) at the default reltol of 1e-3 and reached rest in 2 s at 1e-4,
-# while at code 31 (tt) it stalled at 1e-4, so each seed is tried at 1e-3 and then at 1e-4
-REST_OPTIONS = ["", " reltol=1e-4"]
+# while at code 31 (tt) it stalled at 1e-4; at code 17 (tt) it stalled at both from either seed,
+# and reached rest with a first step of 1 us instead of 10 us; so each seed is tried in turn
+# at 1e-3, at 1e-4, and at 1e-3 with the shorter first step
+REST_ATTEMPTS = [("", "rest"), (" reltol=1e-4", "rest"), ("", "rest_fine")]
 ANALYSES = {
     "rest": f"optran 1 1 1 10u {OPTRAN_S:g} 0\nop\nprint all > op.txt",
+    "rest_fine": f"optran 1 1 1 1u {OPTRAN_S:g} 0\nop\nprint all > op.txt",
     "op": "op\nprint all > op.txt",
     "ac": f"ac dec 40 {LOWEST_HZ:g} 1meg\nlet loop = v(xdut.xcore.gate) / v(xdut.xcore.test)\n"
           "wrdata loop.dat real(loop) imag(loop)",
@@ -225,8 +228,9 @@ def main():
     margins, crossings, rest = {}, {}, ""
     for code in range(31, MIN_CODE - 1, -1):
         folder = corner.folder / f"code_{code}"
-        seeds = [(seed, options) for options in REST_OPTIONS for seed in ([rest, ""] if rest else [""])]
-        closed = first_solution(lambda seed: deck(corner, corner.netlist, code, seed[0], analysis="rest",
+        seeds = [(seed, options, analysis) for options, analysis in REST_ATTEMPTS
+                 for seed in ([rest, ""] if rest else [""])]
+        closed = first_solution(lambda seed: deck(corner, corner.netlist, code, seed[0], analysis=seed[2],
                                                   options=seed[1]),
                                 seeds, folder / "rest", "rest", closed_state)
         rest = nodeset(closed)
