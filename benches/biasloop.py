@@ -71,11 +71,8 @@ set wr_singlescale
 # fail on it, ngspice falls back to a transient, and 50 ms of that, five times the core's start-up
 # limit, ends at rest where the default 10 us did not
 OPTRAN_S = 50e-3
-# that transient stalled its step at the supply node at code 21 (tt and ss_1p08v_0c, extracted DAC
-# with its parallel units merged) at the default reltol of 1e-3 and reached rest in 2 s at 1e-4,
-# while at code 31 (tt) it stalled at 1e-4; at code 17 (tt) it stalled at both from either seed,
-# and reached rest with a first step of 1 us instead of 10 us; so each seed is tried in turn
-# at 1e-3, at 1e-4, and at 1e-3 with the shorter first step
+# that transient stalls its step at the supply node at some codes, at one setting and not another
+# (design note on the bias loop's operating point), so each seed is tried at these in turn
 REST_ATTEMPTS = [("", "rest"), (" reltol=1e-4", "rest"), ("", "rest_fine")]
 ANALYSES = {
     "rest": f"optran 1 1 1 10u {OPTRAN_S:g} 0\nop\nprint all > op.txt",

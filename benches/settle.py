@@ -20,6 +20,9 @@ import xo
 # only once every cycle mean of the drain has stayed within 5 mV of the rest value, and a run that
 # has not settled by SETTLE_CYCLES is repeated once with a longer lead
 SETTLE_CYCLES = 60
+# at 400 mV the class-C gate level lies under the servo's floor, and the drain settled after 88 to
+# 129 cycles at tt and ss_1p08v_0c (extracted core and DAC), so that run starts with a longer lead
+SETTLE_CYCLES_400 = 160
 LONGEST_SETTLE = 500
 MEASURE_CYCLES = 100
 DRAIN_TOLERANCE = 5e-3
@@ -31,14 +34,14 @@ def settle_lead(settled, lead, longest=LONGEST_SETTLE):
     return lead if lead <= longest else None
 
 
-def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator):
+def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator, first_lead=SETTLE_CYCLES):
     try:
         gate_dc = oscillator.operating(code, amplitude)[0]
     except model.gm.ModelError as err:
         raise xo.MeasurementError(f"{name}: no class-c gate level from the model ({err})") from err
     print(f"gate_dc_model_{name}_v = {gate_dc:.4f}")
     initial = preload.bias_preload(gate_dc)
-    lead = SETTLE_CYCLES
+    lead = first_lead
     while True:
         time, wave = preload.run(corner, name, code, amplitude / per_volt, lead + measure + 1, initial=initial)
         start = lead * xo.PERIOD
@@ -46,7 +49,7 @@ def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator):
         if settled <= lead:
             break
         longer = settle_lead(settled, lead)
-        if longer is None or lead > SETTLE_CYCLES:
+        if longer is None or lead > first_lead:
             raise xo.MeasurementError(f"{name}: the drain is still more than {DRAIN_TOLERANCE * 1e3:.0f} mV off "
                                       f"its rest value at cycle {settled}, after {lead} settling cycles")
         print(f"drain_unsettled_cycle_{name} = {settled}")
@@ -93,7 +96,8 @@ def main():
     print(f"growth_250_uv = {growth * 1e6:.3f}")
     print_levels("250", time, wave, start, MEASURE_CYCLES)
 
-    change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES, oscillator)
+    change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES, oscillator,
+                                                   SETTLE_CYCLES_400)
     print(f"gate_400_mv = {mean * 1e3:.2f}")
     print(f"decay_400_uv = {-change * 1e6:.3f}")
     print_levels("400", time, wave, start, MEASURE_CYCLES)

@@ -51,13 +51,13 @@ TRIP_WINDOW = 300
 VALID_WINDOW = CONFIRM_CYCLES + 40
 # run 2 starts ABOVE_TRIP over the trip; the search steps about 61 cycles in, and SECOND_KICK
 # cycles after the first kick the amplitude is kicked down to BELOW_RELEASE under where det falls;
-# det fell 59 to 102 cycles after the step (tt, ss), so the logic waits END_WAIT cycles after
-# the step before it samples det
+# det fell 21 to 29 cycles after the step at the three corners, so the logic waits END_WAIT cycles
+# after the step before it samples det
 ABOVE_TRIP = 0.001
 BELOW_RELEASE = 0.008
 KICK_START = 1e-6
 SECOND_KICK = 66
-END_WAIT = 192
+END_WAIT = 96
 FIRST_WAIT = 48
 CLEAN_CYCLES = 100
 COLLAPSE_CYCLES = 10

@@ -70,3 +70,8 @@ At one of these codes the op command converged while the ac analysis, which solv
 A 1e13 ohm shunt on every node let Newton reach code 27 at tt but not full code.
 Each code is now seeded with the rest state of the closed loop at that code, found with a 50 ms transient fallback, before the broken loop's operating point is solved without it.
 That passes every code at ff_1p32v_70c (worst 53.1 deg at code 16), but the closed loop's own transient stalled at code 29 at tt and ss_1p08v_0c, so the row stands open there.
+
+With the DAC's parallel units merged in the extraction, the closed loop's 50 ms transient stalled its step at the supply node at code 21 at tt and ss_1p08v_0c in CI (reltol 1e-3, both seeds).
+At reltol 1e-4 that code reached rest in 2 s, but code 31 at tt then stalled; with both tolerances tried in turn, code 17 at tt stalled at both from either seed, and reached rest with a first transient step of 1 us instead of 10 us.
+The same deck with the DAC's units unmerged stalled at code 17 too, so the merge only moved where the stall falls.
+Each code now tries its seeds at reltol 1e-3, then at 1e-4, then at 1e-3 with the 1 us first step, and fails when all of them stall.

@@ -28,5 +28,5 @@ Counts of the co-simulated logic
 --------------------------------
 
 The whole of CI took 357 minutes of processor time on 8 cores (.ci/run on a clean clone, with the old kick), and the system bench took about 187 of them: run 1 waited 5.5 ms before it released por_n and then 256 cycles from det to valid, and run 2 waited 320 cycles after the step.
-With the kick that no longer moves xin's dc (bench kick note), run 1 releases por_n at 1 ms and starts 4 mV below the trip, and run 2 waits 192 cycles after the step.
+With the kick that no longer moves xin's dc (bench kick note), run 1 releases por_n at 1 ms and starts 4 mV below the trip, and run 2 waits 96 cycles after the step, where det fell 21 to 29 cycles after it at the three corners (system bench, extracted core and DAC, d701f63, with a wait of 192).
 The co-simulated logic of run 1 confirms the trip over 64 cycles instead of 256 (its CONFIRM parameter), as run 2's logic already waits END_WAIT cycles instead of W: the analog chain from the trip through det, the logic's count and valid to the first step is the same, and the logic bench runs the full counts in Icarus.
