@@ -64,7 +64,7 @@ crossings:
 # the trip over 20 mismatch samples at tt, outside CI; results in build/trip-mismatch
 trip-mismatch:
 	@mkdir -p build
-	signoff sim records/trip_mismatch.toml trip --corner tt -j 4 --out build/trip-mismatch \
+	signoff sim records/trip_mismatch.toml trip --corner tt -j 3 --out build/trip-mismatch \
 		2>&1 | tee build/trip-mismatch.log
 
 clean:
