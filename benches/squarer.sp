@@ -3,7 +3,10 @@ GATXO squarer on a sine at three amplitudes and on a slow sine for its trip poin
 
 .param amplitude=0.3
 .param frequency=32768
-.options method=trap trtol=1 num_threads=1
+* gear integration, because trapezoidal steps of period/400 ring from step to step on the
+* fast inverter nodes, which stalled the step at an output edge at ss_1p08v_70c and put the
+* current 3 % high; at reltol=1e-4 the current is within 0.2 % of a run at period/4000
+.options method=gear reltol=1e-4 trtol=1 num_threads=1
 
 * bench supply through its wiring and decoupling, the bias diodes on their own
 Vsupply supply_source 0 {vdd}

@@ -75,3 +75,13 @@ With the DAC's parallel units merged in the extraction, the closed loop's 50 ms 
 At reltol 1e-4 that code reached rest in 2 s, but code 31 at tt then stalled; with both tolerances tried in turn, code 17 at tt stalled at both from either seed, and reached rest with a first transient step of 1 us instead of 10 us.
 The same deck with the DAC's units unmerged stalled at code 17 too, so the merge only moved where the stall falls.
 Each code now tries its seeds at reltol 1e-3, then at 1e-4, then at 1e-3 with the 1 us first step, and fails when all of them stall.
+
+At the crossings of the ranges
+------------------------------
+
+The first run of the crossings (commit 3f53702, before the merged DAC units and the attempts above) found no rest point at code 19 at ss_1p08v_70c.
+Its closed-loop rest transient stalled at node vdd ("Transient op failed, timestep too small") from the seed of code 20 and from a zero start, both at reltol 1e-3, which was then the only setting.
+This is the stall described above and not a fault of the circuit.
+The same deck with gear integration stalled the same way, and with reltol=1e-4 it reached rest in 21 s of CPU time, as did the 1 us first step in 134 s.
+On the current bench and the merged extraction every code from 31 to 16 at ss_1p08v_70c reached rest at the first attempt, the broken loop's operating point converged without a transient fallback and with less than 1 mV across the break inductor, and the worst margin is 50.4 deg.
+The bench needed no further change.
