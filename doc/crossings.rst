@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-Each block's shortest bench was run once outside CI at four crossings of the ranges, by ``make crossings`` (configuration records/crossings.toml), on commit 3f53702 with the core and the DAC extracted and the other blocks as schematics.
+Each block's shortest bench was run once outside CI at four crossings of the ranges, by ``make crossings`` (configuration records/crossings.toml), on commit efadc4d with the core and the DAC extracted and the other blocks as schematics.
 The crossings are ff transistors at 70 C and 1.08 V (ff_1p08v_70c), ss transistors at 70 C and 1.08 V (ss_1p08v_70c), and passives at the corner opposite the transistors: ss transistors with best-case resistors and capacitors at 0 C and 1.08 V (ss_bcs_1p08v_0c), and ff transistors with worst-case ones at 70 C and 1.32 V (ff_wcs_1p32v_70c).
 The DAC bench ran without its mismatch samples (``--samples 0``).
 
@@ -17,33 +17,33 @@ The DAC bench ran without its mismatch samples (``--samples 0``).
    * - negres, full code with the boost (kOhm)
      - >= 250 (plan 430)
      - 422.0
-     - 361.7
+     - 422.1
      - 426.6
      - 356.6
    * - dac, smallest step (nA)
      - >= 0.01
      - 7.77
      - 9.14
-     - 9.01
+     - 9.00
      - 7.80
    * - trip, gate amplitude (mV)
      - 300 to 330
-     - 319.2
-     - 321.3
-     - 317.7
-     - 320.4
+     - 319.3
+     - 322.6
+     - 318.1
+     - 321.8
    * - squarer, duty at 300 mV (%)
      - 45 to 55
      - 49.3
-     - no figure
+     - 50.9
      - 51.1
      - 48.8
    * - squarer, current at 300 mV (nA)
      - <= 15 at tt
-     - 20.4
-     - no figure
-     - 10.3
-     - 35.0
+     - 19.4
+     - 10.8
+     - 10.1
+     - 30.7
    * - hold, seven cases
      - all 1
      - all 1
@@ -59,14 +59,18 @@ The DAC bench ran without its mismatch samples (``--samples 0``).
    * - biasloop, worst margin (deg)
      - >= 45
      - 52.3
-     - no figure
+     - 50.4
      - 53.7
      - 47.4
 
-Every trip row (window, hysteresis over ripple, first rise, no toggle) was met at the four crossings.
-Two runs failed and are not mended yet.
-The squarer bench's time step stalled at 0.51 ms at ss_1p08v_70c (timestep too small, node vdd), so it gave no figure there.
-The bias-loop bench found no rest point at code 19 at ss_1p08v_70c (transient operating point failed), so it gave no margin there.
-The squarer's current rises above the 15 nA of the typical budget at the fast crossings, as it does at ff_1p32v_70c; its row holds at tt alone.
-The plan's 430 kOhm at full code with the boost is missed at both slow-transistor crossings and at ff_wcs_1p32v_70c, as at ss_1p08v_0c.
+Every bench ran to its end at the four crossings, and every trip row (window, hysteresis over ripple, first rise, no toggle) was met.
+The squarer bench exits with a failure at ff_1p08v_70c and ff_wcs_1p32v_70c because its current rises above the 15 nA of the typical budget there, as it does at ff_1p32v_70c; its row holds at tt alone.
+Its duty rows and hysteresis were met at all four crossings.
+The plan's 430 kOhm at full code with the boost is missed at every crossing, most at ff_wcs_1p32v_70c, as at ss_1p08v_0c.
+The negative resistance at ss_1p08v_70c is 422.1 kOhm against 361.7 kOhm in the first run of the crossings (commit 3f53702), and the cause of that change has not been examined.
 None of these cases is a row of the project's configuration yet.
+
+The first run of the crossings (commit 3f53702) gave no squarer figure at ss_1p08v_70c, where trapezoidal integration stalled the bench's time step, and no bias-loop margin there, where the closed-loop rest transient stalled at code 19.
+The squarer bench now integrates with gear (design note on the squarer bench's timestep failure), which also lowered its current figures at the fast crossings, by 1.0 nA at ff_1p08v_70c and 4.3 nA at ff_wcs_1p32v_70c.
+The bias-loop bench's later rest attempts and the merged DAC units let every code reach rest (design note on the operating point of the bias-loop bench).
+The squarer bench took 34 s of CPU time at ss_1p08v_70c and the bias-loop bench 166 s, each run alone.
