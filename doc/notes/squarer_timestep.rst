@@ -39,7 +39,9 @@ corner           duty 100 mV   duty 300 mV   duty 420 mV   current (nA) hysteres
 ================ ============= ============= ============= ============ =================
 tt               49.88 %       50.25 %       50.35 %       13.08        12.74
 ss_1p08v_70c     50.55 %       50.87 %       50.96 %       10.77        13.69
+ss_1p08v_0c      50.86 %       51.12 %       51.23 %       10.10        12.61
+ff_1p32v_70c     48.04 %       48.76 %       48.89 %       30.71        5.37
 ================ ============= ============= ============= ============ =================
 
-Before the fix tt gave 49.88, 50.26 and 50.36 % and 13.59 nA.
+Before the fix tt gave 49.88, 50.26 and 50.36 % and 13.59 nA. The current at ff_1p32v_70c stays above the typical budget, as before.
 The run at ss_1p08v_70c takes 34 s of CPU time.

@@ -41,7 +41,7 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702, and for the system and settle rows d701f63), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
+The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702, for the system and settle rows d701f63, and for the squarer rows efadc4d), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
@@ -54,7 +54,7 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | fundamental over dc at 300 mV | >= 1.5 | 1.77 | | | extracted |
 | duty cycle into 100 fF | 40 to 60 % | 48.0 | 49.3 | 48.1 | extracted |
 | squarer alone, duty at 300 mV | 45 to 55 % | 50.3 | 51.1 | 48.8 | schematic squarer |
-| squarer's own current at 300 mV | <= 15 nA (tt) | 13.4 | 10.4 | 34.4 | schematic squarer |
+| squarer's own current at 300 mV | <= 15 nA (tt) | 13.1 | 10.1 | 30.7 | schematic squarer |
 | smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.24 | | | extracted |
 | boost group current, 20 mismatch samples | | 398 to 418 nA | | | extracted |
 | bias-loop margin, worst code, detector on | >= 45 deg | 50.4 | 50.7 | 52.2 | extracted |
