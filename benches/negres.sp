@@ -40,7 +40,7 @@ op
 let vdrain = v(xout)
 let vgate = v(xdut.xcore.gate)
 let vshift = v(xdut.xcore.lsout)
-if abs(vgate - vshift) > 5m
+if abs(vgate - vshift) > 5m | abs(vdrain - 0.53) > 0.1
   reset
   option pivrel=1e-3 pivtol=1e-15
   op
@@ -49,8 +49,9 @@ if abs(vgate - vshift) > 5m
   let vshift = v(xdut.xcore.lsout)
 end
 print vdrain vgate vshift
-* the bias line carries no dc, so a point with the gate away from lsout is not at rest
-if abs(vgate - vshift) > 5m
+* the bias line carries no dc, so a point with the gate away from lsout is not at rest, and gmin
+* stepping can also end on the dead state with the drain and the gate near vss
+if abs(vgate - vshift) > 5m | abs(vdrain - 0.53) > 0.1
   echo "error: the operating point with the boost is not at rest"
 else
   ac lin 1 32768 32768
@@ -66,7 +67,7 @@ op
 let vdrain_noboost = v(xout)
 let vgate_noboost = v(xdut.xcore.gate)
 let vshift_noboost = v(xdut.xcore.lsout)
-if abs(vgate_noboost - vshift_noboost) > 5m
+if abs(vgate_noboost - vshift_noboost) > 5m | abs(vdrain_noboost - 0.53) > 0.1
   reset
   option pivrel=1e-3 pivtol=1e-15
   op

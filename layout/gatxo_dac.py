@@ -9,7 +9,7 @@ GROUPS = [
     ("g2", 4),
     ("g3", 8),
     ("g4", 16),
-    ("gb", 48),
+    ("gb", 96),
 ]
 PORTS = ["xout", "iref", "pbias", "nbias", "code4", "code3", "code2", "code1", "code0", "vdd", "vss", "valid"]
 
@@ -216,12 +216,19 @@ dac.cap_array(reservoir_x, reservoir_y, 2, 2, RESERVOIR, 40.8, 43.0)
 riser(*dac.top_plate_tap(reservoir_x + 20.4, reservoir_y + 0.55, -1), "pbias")
 riser(*dac.bottom_plate_tap(reservoir_x + 63.4, reservoir_y - 0.6, -1), "vdd")
 
+# boost gate reservoir beside it, top plate on gb
+boost_x = reservoir_x + 43.0 + 40.8 + 8.0
+dac.cap_array(boost_x, reservoir_y, 2, 2, RESERVOIR, 40.8, 43.0)
+riser(*dac.top_plate_tap(boost_x + 20.4, reservoir_y + 0.55, -1), "gb")
+riser(*dac.bottom_plate_tap(boost_x + 63.4, reservoir_y - 0.6, -1), "vdd")
+
 # channel tracks, and the array buses down to theirs
 for net in bus_nets:
     if net in channel:
         reach[net].append(bus_x[net])
+# tracks as tall as the via pads, so that two vias close on one track leave no notch
 for net, level in channel.items():
-    dac.rect("m3", min(reach[net]) - 0.3, level - 0.15, max(reach[net]) + 0.3, level + 0.15)
+    dac.rect("m3", min(reach[net]) - 0.3, level - 0.2, max(reach[net]) + 0.3, level + 0.2)
 for net in bus_nets:
     top = origin_y + rows * row_pitch + UPPER["xout"] + 0.2
     if net in channel:
