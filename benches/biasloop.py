@@ -33,8 +33,8 @@ def broken_netlist(text, name="xm1"):
                     f"{name} xout m1g vss vss sg13_lv_nmos", text)
 
 
-def deck(corner, netlist, code, nodeset="", detector=True, analysis="op", options=""):
-    return f"""GATXO bias-loop transmission at code {code}
+def deck(corner, netlist, code, nodeset="", detector=True, analysis="op", options="", boost=False):
+    return f"""GATXO bias-loop transmission at code {code}{" with the boost" if boost else ""}
 .include {corner.header}
 .include {netlist}
 .include {ROOT}/spice/gatxo.spice
@@ -47,7 +47,7 @@ Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 {preload.code_levels(code, corner.vdd)}
 Xen det_en 0 level v={corner.vdd if detector else 0}
-Xvalid valid 0 level v={corner.vdd}
+Xvalid valid 0 level v={0 if boost else corner.vdd}
 Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
@@ -223,29 +223,31 @@ def main():
     # some codes with the detector on, and from the code above's seed Newton diverged at others
     # (code 25 at tt with the drain servo), so each solve falls back to a zero start
     margins, crossings, rest = {}, {}, ""
-    for code in range(31, MIN_CODE - 1, -1):
-        folder = corner.folder / f"code_{code}"
+    for code, boost in [(31, True)] + [(code, False) for code in range(31, MIN_CODE - 1, -1)]:
+        label = "boost" if boost else f"code_{code}"
+        folder = corner.folder / label
         seeds = [(seed, options, analysis) for options, analysis in REST_ATTEMPTS
                  for seed in ([rest, ""] if rest else [""])]
         closed = first_solution(lambda seed: deck(corner, corner.netlist, code, seed[0], analysis=seed[2],
-                                                  options=seed[1]),
+                                                  options=seed[1], boost=boost),
                                 seeds, folder / "rest", "rest", closed_state)
         rest = nodeset(closed)
         seed = rest + f"\n.nodeset v(xdut.xcore.m1g)={closed['xdut.xcore.gate']:.9g}"
-        values = first_solution(lambda seed: deck(corner, netlist, code, seed), [seed, ""], folder / "op", "op",
-                                broken_state(code))
-        frequency, loop = first_solution(lambda seed: deck(corner, netlist, code, seed, analysis="ac"),
+        values = first_solution(lambda seed: deck(corner, netlist, code, seed, boost=boost), [seed, ""],
+                                folder / "op", "op", broken_state(code))
+        frequency, loop = first_solution(lambda seed: deck(corner, netlist, code, seed, analysis="ac", boost=boost),
                                          [nodeset(values), ""], folder / "ac", "run", loop_transmission(code))
         margin, crossing = phase_margin(frequency, loop)
         if crossing > NEAR_CRYSTAL_HZ:
-            raise xo.MeasurementError(f"code {code}: crossing at {crossing:.0f} Hz, near the crystal")
-        margins[code], crossings[code] = margin, crossing
-        print(f"drain_code_{code}_v = {values['xout']:.4f}")
-        print(f"margin_code_{code}_deg = {margin:.2f}")
-        print(f"crossing_code_{code}_hz = {crossing:.1f}")
+            raise xo.MeasurementError(f"{label}: crossing at {crossing:.0f} Hz, near the crystal")
+        margins[label], crossings[label] = margin, crossing
+        print(f"drain_{label}_v = {values['xout']:.4f}")
+        print(f"margin_{label}_deg = {margin:.2f}")
+        print(f"crossing_{label}_hz = {crossing:.1f}")
 
     worst = min(margins, key=margins.get)
-    print(f"worst_code = {worst}")
+    print(f"worst_code = {31 if worst == 'boost' else int(worst.split('_')[1])}")
+    print(f"worst_with_boost = {int(worst == 'boost')}")
     print(f"worst_crossing_hz = {crossings[worst]:.1f}")
     print(f"phase_margin_deg = {margins[worst]:.2f}")
 

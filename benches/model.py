@@ -199,57 +199,36 @@ RNEG_STATES = [("boost", 1, 1), ("full", 0, 1), ("full_detector_off", 0, 0)]
 RNEG_DRAIN_TOLERANCE = 0.02
 
 
-# the drain's rest lies within DRAIN_REST_WINDOW of the servo's target; when newton finds another
-# rest from the gate's nodeset, the op is repeated from these offsets of it
+# the drain's rest lies within DRAIN_REST_WINDOW of the servo's target
 DRAIN_REST_WINDOW = 0.05
-GATE_NODESET_OFFSETS = [0.02, 0.04, 0.06, 0.08, 0.1, -0.02, -0.04, -0.06]
+
+# rest attempts of each state, in turn: pivot thresholds, and a gate nodeset as an offset from
+# the operating deck's gate rest or none; gmin and source stepping fail on the rhigh lines at
+# some of these at each corner, and ngspice's transient fallback then ends far from rest with the
+# drain near vss, so a run that fell back is never used
+RNEG_ATTEMPTS = [("pivrel=1e-5 pivtol=1e-17", None), ("pivrel=1e-3 pivtol=1e-15", None)] + [
+    (pivots, offset) for offset in (0.0, 0.02, 0.04, 0.06, 0.08, 0.1, -0.02, -0.04, -0.06)
+    for pivots in ("pivrel=1e-5 pivtol=1e-17", "pivrel=1e-3 pivtol=1e-15")]
 
 
-def rneg_deck(header, netlist, vdd, gate_rest=None):
-    gate_start = preload.DRAIN_TARGET if gate_rest is None else gate_rest
-    offsets = " ".join(f"{offset:g}" for offset in GATE_NODESET_OFFSETS)
-    runs = "\n".join(f"""alterparam boost = {boost}
-alterparam detector = {detector}
-alterparam gate_ns = {gate_start:.4f}
-reset
-op
-if abs(v(xdut.xcore.gate) - v(xdut.xcore.lsout)) > 5m
-  reset
-  option pivrel=1e-3 pivtol=1e-15
-  op
-end
-if abs(v(xout) - {preload.DRAIN_TARGET}) > {DRAIN_REST_WINDOW}
-  foreach offset {offsets}
-    let nodeset_now = {gate_start:.4f} + $offset
-    alterparam gate_ns = $&nodeset_now
-    reset
-    op
-    if abs(v(xout) - {preload.DRAIN_TARGET}) <= {DRAIN_REST_WINDOW}
-      break
-    end
-  end
-end
-let drain_now = v(xout)
-echo "transistor_drain {state} $&drain_now"
-ac lin 1 32768 32768
-let rneg_now = -real(v(xin) - v(xout))
-echo "transistor_rneg {state} $&rneg_now"
-""" for state, boost, detector in RNEG_STATES)
-    return f"""GATXO transistor negative resistance at full code
+def rneg_deck(header, netlist, vdd, state, pivots, gate_nodeset=None):
+    boost, detector = {name: (boost, detector) for name, boost, detector in RNEG_STATES}[state]
+    gate = "" if gate_nodeset is None else (f" v(xdut.xcore.gate)={gate_nodeset:.4f}"
+                                            f" v(xdut.xcore.lsout)={gate_nodeset:.4f}")
+    return f"""GATXO transistor negative resistance at full code, state {state}
 .include {header}
 .include {netlist}
 .include {ROOT}/spice/gatxo.spice
 .include {ROOT}/benches/parts.spice
 
-.param boost=1 detector=1 gate_ns={gate_start:.4f}
-Vdd vdd_src 0 {{vdd}}
+Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 10
 Cdd vdd 0 1n
 Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
 {preload.code_levels(31, vdd)}
-Xen det_en 0 level v={{detector*vdd}}
-Xvalid valid 0 level v={{(1-boost)*vdd}}
+Xen det_en 0 level v={detector * vdd}
+Xvalid valid 0 level v={(1 - boost) * vdd}
 Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
@@ -257,21 +236,55 @@ Xpins xin xout 0 pins
 C0 xin xout 1.5p
 Itest xout xin dc 0 ac 1
 
-* with the detector enabled the operating point can fall back to a pseudo-transient one that
-* is not at rest (gate away from lsout); the pivot thresholds avoid it, with a retry on others
-* the drain and its filter start at the servo's target and the gate line at the operating deck's
-* rest level, without which newton found a rest with the drain collapsed at ss_1p08v_0c; at tt it
-* still found one at full code with the detector on (drain 0.075 V) from gate nodesets of 0.25 to
-* 0.35 V and at 0.45 V, and the rest at 0.388 V, so other nodesets are tried in turn
-.nodeset v(xout)={preload.DRAIN_TARGET} v(xdut.xcore.filt)={preload.DRAIN_TARGET} v(xdut.xcore.gate)={{gate_ns}} v(xdut.xcore.lsout)={{gate_ns}}
-.options num_threads=1 pivrel=1e-5 pivtol=1e-17
+.nodeset v(xout)={preload.DRAIN_TARGET} v(xdut.xcore.filt)={preload.DRAIN_TARGET}{gate}
+.options num_threads=1 {pivots}
 .control
-{runs}.endc
+op
+let drain_now = v(xout)
+let bias_now = v(xdut.xcore.gate) - v(xdut.xcore.lsout)
+print bias_now
+echo "transistor_drain {state} $&drain_now"
+ac lin 1 32768 32768
+let rneg_now = -real(v(xin) - v(xout))
+echo "transistor_rneg {state} $&rneg_now"
+.endc
 .end
 """
 
 
-def parse_rneg(log):
+def rneg_at_rest(log, state):
+    """Drain DC and Rneg of one state's run, or an error when the run did not end at rest."""
+    if "transient op" in log.lower():
+        raise xo.MeasurementError(f"{state}: ngspice fell back to a transient operating point")
+    drain, rneg = parse_rneg(log, [state])[state]
+    bias = xo.measured(log, "bias_now")
+    if abs(bias) > 5e-3:
+        raise xo.MeasurementError(f"{state}: {1e3 * bias:.1f} mV across the bias line")
+    if abs(drain - preload.DRAIN_TARGET) > DRAIN_REST_WINDOW:
+        raise xo.MeasurementError(f"{state}: drain at {drain:.3f} V")
+    return drain, rneg
+
+
+def transistor_rneg(header, netlist, vdd, gate_rest, folder):
+    """Drain DC and Rneg per state of RNEG_STATES, each from the first of RNEG_ATTEMPTS at rest."""
+    found = {}
+    for state, _, _ in RNEG_STATES:
+        failures = []
+        for index, (pivots, offset) in enumerate(RNEG_ATTEMPTS):
+            gate = None if offset is None else gate_rest + offset
+            try:
+                log = xo.run_ngspice(rneg_deck(header, netlist, vdd, state, pivots, gate),
+                                     Path(folder) / state, f"attempt_{index}")
+                found[state] = rneg_at_rest(log, state)
+                break
+            except xo.MeasurementError as err:
+                failures.append(str(err))
+        else:
+            raise xo.MeasurementError(f"no rest found for the {state} Rneg deck: " + "; ".join(failures[:3]))
+    return found
+
+
+def parse_rneg(log, states=None):
     """Drain DC and transistor Rneg per state of RNEG_STATES."""
     tables = {}
     for label in ("transistor_drain", "transistor_rneg"):
@@ -281,12 +294,12 @@ def parse_rneg(log):
                 tables[label][match.group(1)] = float(match.group(2))
             except ValueError as err:
                 raise xo.MeasurementError(f"unreadable line '{match.group(0)}'") from err
-    missing = [state for state, _, _ in RNEG_STATES
+    states = [state for state, _, _ in RNEG_STATES] if states is None else states
+    missing = [state for state in states
                if state not in tables["transistor_drain"] or state not in tables["transistor_rneg"]]
     if missing:
         raise xo.MeasurementError(f"no transistor Rneg in states {missing}")
-    return {state: (tables["transistor_drain"][state], tables["transistor_rneg"][state])
-            for state, _, _ in RNEG_STATES}
+    return {state: (tables["transistor_drain"][state], tables["transistor_rneg"][state]) for state in states}
 
 
 def held_gate_netlist(text, name="xm1"):
@@ -388,9 +401,8 @@ class CornerModel:
         self.loss_drain = drain
         self.full_code = full_code
         self.loss_gate = gate
-        log = xo.run_ngspice(rneg_deck(self.header, self.netlist, self.vdd, self.points[31][1]),
-                             self.folder / "rneg", "run")
-        self.transistor_rneg = parse_rneg(log)
+        self.transistor_rneg = transistor_rneg(self.header, self.netlist, self.vdd, self.points[31][1],
+                                               self.folder / "rneg")
         for state, code in (("boost", gm.BOOST), ("full", 31), ("full_detector_off", 31)):
             rest, expected = self.transistor_rneg[state][0], self.points[code][2]
             if abs(rest - expected) > RNEG_DRAIN_TOLERANCE:

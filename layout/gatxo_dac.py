@@ -9,7 +9,7 @@ GROUPS = [
     ("g2", 4),
     ("g3", 8),
     ("g4", 16),
-    ("gb", 96),
+    ("gb", 48),
 ]
 PORTS = ["xout", "iref", "pbias", "nbias", "code4", "code3", "code2", "code1", "code0", "vdd", "vss", "valid"]
 

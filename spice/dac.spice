@@ -52,8 +52,8 @@ XU4_13 xout g4 vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68
 XU4_14 xout g4 vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XU4_15 xout g4 vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* start-up boost, 96 units on while valid is low
-* about 820 nA at tt, for full code of at least 430 kohm at every corner and crossing
+* start-up boost, 48 units on while valid is low
+* about 410 nA at tt, which with the 0.5 um m1 gives full code at least 430 kohm at the corners
 XUB_0 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XUB_1 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XUB_2 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -102,54 +102,6 @@ XUB_44 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68
 XUB_45 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XUB_46 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XUB_47 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_48 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_49 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_50 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_51 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_52 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_53 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_54 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_55 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_56 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_57 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_58 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_59 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_60 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_61 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_62 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_63 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_64 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_65 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_66 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_67 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_68 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_69 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_70 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_71 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_72 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_73 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_74 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_75 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_76 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_77 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_78 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_79 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_80 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_81 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_82 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_83 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_84 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_85 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_86 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_87 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_88 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_89 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_90 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_91 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_92 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_93 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_94 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XUB_95 xout gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * gate switches: on ties the group gate to pbias, off pulls it to vdd
 * thick-oxide switches, because thin-oxide ones load pbias at ff/70 C through their channel when

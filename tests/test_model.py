@@ -348,11 +348,31 @@ def test_transistor_rneg_with_a_missing_or_garbled_state_fails(log):
 
 
 def test_rneg_deck_states():
-    deck = bench.rneg_deck("h", "n", 1.2)
-    assert "Xvalid valid 0 level v={(1-boost)*vdd}" in deck
-    assert "Xen det_en 0 level v={detector*vdd}" in deck
-    runs = re.findall(r"alterparam boost = (\d)\nalterparam detector = (\d)", deck)
-    assert runs == [("1", "1"), ("0", "1"), ("0", "0")]
+    boost = bench.rneg_deck("h", "n", 1.2, "boost", "pivrel=1e-3")
+    assert "Xvalid valid 0 level v=0" in boost and "Xen det_en 0 level v=1.2" in boost
+    assert "xcore.gate" not in boost.split(".nodeset")[1].splitlines()[0]
+    off = bench.rneg_deck("h", "n", 1.2, "full_detector_off", "pivrel=1e-3", 0.3)
+    assert "Xvalid valid 0 level v=1.2" in off and "Xen det_en 0 level v=0" in off
+    assert "v(xdut.xcore.gate)=0.3000" in off
+
+
+REST_LOG = """bias_now = 1.0e-04
+transistor_drain full 0.5301
+transistor_rneg full 2.63e+05
+"""
+
+
+def test_rneg_run_at_rest_is_taken():
+    assert bench.rneg_at_rest(REST_LOG, "full") == pytest.approx((0.5301, 2.63e5))
+
+
+@pytest.mark.parametrize("log", [REST_LOG + "Note: Transient op started\n",
+                                 REST_LOG.replace("0.5301", "0.1013"),
+                                 REST_LOG.replace("1.0e-04", "-8.0e-03"),
+                                 REST_LOG.replace("bias_now = 1.0e-04\n", "")])
+def test_rneg_run_away_from_rest_fails(log):
+    with pytest.raises(xo.MeasurementError):
+        bench.rneg_at_rest(log, "full")
 
 
 def test_operating_points_need_a_boost_above_full_code():
