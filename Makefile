@@ -12,7 +12,7 @@ system:
 
 # every bench at one corner
 tt:
-	for bench in negres settle trip squarer duty dac hold system biasloop powerup model jitter; do \
+	for bench in negres settle trip squarer duty dac hold system biasloop codestep powerup model jitter; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 

@@ -70,3 +70,11 @@ Vs src vss {v}
 Rs src out 1k
 Cd out vss 2f
 .ends level
+
+* logic level through the same 1 kohm that moves to v1 at t1 and to v2 at t2, each in tr,
+* as the result latches drive code and valid at a step of the search
+.subckt level_steps out vss params: v0=0 v1=0 v2=0 t1=1 t2=2 tr=5n
+Vs src vss pwl(0 {v0} {t1} {v0} {t1+tr} {v1} {t2} {v1} {t2+tr} {v2})
+Rs src out 1k
+Cd out vss 2f
+.ends level_steps

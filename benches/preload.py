@@ -62,14 +62,18 @@ def bias_preload(gate_dc, drain=DRAIN_TARGET, floor=LSOUT_FLOOR, core="xdut.xcor
             f"v(xout)={drain:.4f} v({core}.filt)={drain:.4f}")
 
 
-def deck(corner, code, vcm, cycles, det_en=0, points=POINTS_PER_CYCLE, initial=""):
+def deck(corner, code, vcm, cycles, det_en=0, points=POINTS_PER_CYCLE, initial="", inputs=None,
+         top=ROOT / "spice" / "gatxo.spice", options=OPTIONS):
+    """A preloaded deck; inputs, when given, drives code and valid in place of the static levels."""
     step = xo.PERIOD / points
+    if inputs is None:
+        inputs = f"{code_levels(code, corner.vdd)}\nXvalid valid 0 level v={corner.vdd}"
     stop = (cycles + 0.5) * xo.PERIOD
     saved = " ".join(probes(corner))
     return f"""GATXO preloaded run at code {code}
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT}/spice/gatxo.spice
+.include {top}
 .include {ROOT}/benches/parts.spice
 
 Vdd vdd_src 0 {{vdd}}
@@ -77,9 +81,8 @@ Rdd vdd_src vdd 10
 Cdd vdd 0 1n
 Xref vref 0 reference v={{vref}}
 Xiref iref 0 isink i={{iref}}
-{code_levels(code, corner.vdd)}
+{inputs}
 Xen det_en 0 level v={corner.vdd if det_en else 0}
-Xvalid valid 0 level v={corner.vdd}
 Xdut vdd 0 xin xout vref iref clk_out det det_en code4 code3 code2 code1 code0 valid gatxo
 Cclk clk_out 0 100f
 Cdet det 0 5f
@@ -87,7 +90,7 @@ Xpins xin xout 0 pins
 Xxtal xin xout xtal_kick vcm={vcm:.6g}
 {initial}
 
-{OPTIONS}
+{options}
 .save {saved}
 .control
 set wr_singlescale
