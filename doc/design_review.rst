@@ -153,8 +153,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R25
      - serious
      - The bias-loop bench ran with the detector off and at rest, and its phase check at 1 Hz rejected any integrating loop.
-     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing. The code step at the trip amplitude is not built yet.
-     - biasloop bench at every corner (no operating point at some codes at tt and ss_1p08v_0c with the thick-oxide detector, on the pending list); the code step is not yet covered
+     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing. The codestep bench preloads the crystal at the trip with full code and the boost, raises valid with the code going to 30 on the same edge, as the logic does, and then steps the code to 29. It prints the drain's largest excursion of its cycle mean from the final value and the cycles until the mean stays within 5 mV of it. The drain settles in 117 to 168 cycles after the release and in 22 to 45 after the step to 29, far inside W, but dips by 214 to 232 mV at the release, more than the 125 mV that the drain headroom allows.
+     - biasloop bench at every corner (no operating point at some codes at tt and ss_1p08v_0c with the thick-oxide detector, on the pending list); codestep bench at every corner, whose dip at the boost release stands on the pending list
    * - R26
      - serious
      - The whole-circuit run stalled where the squarer's first stage leaves its rail, and runs that passed by looser settings let a result latch jump to a second solution of a short trapezoidal step.

@@ -41,7 +41,7 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702, and for the system and settle rows d701f63), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
+The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702, for the system and settle rows d701f63, and for the code-step rows bbe4dce), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
@@ -58,6 +58,10 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.24 | | | extracted |
 | boost group current, 20 mismatch samples | | 398 to 418 nA | | | extracted |
 | bias-loop margin, worst code, detector on | >= 45 deg | 50.4 | 50.7 | 52.2 | extracted |
+| drain dip at the boost release, cycle mean | <= 125 mV | 216.4 | 231.6 | 213.9 | extracted, no squarer |
+| drain settling after the boost release, 5 mV | <= 256 cycles | 117 | 168 | 136 | extracted, no squarer |
+| drain dip at the step from 30 to 29 | <= 125 mV | 20.0 | 30.2 | 13.7 | extracted, no squarer |
+| drain settling after the step from 30 to 29 | <= 256 cycles | 31 | 45 | 22 | extracted, no squarer |
 | core start-up after the supply ramp | <= 10 ms | 4.40 | 6.41 | 3.51 | extracted |
 | detector trip as gate amplitude | 300 to 330 mV | 318.8 | | | extracted |
 | clock valid from thermal noise | <= 1 s (plan 0.85) | 0.579 | 0.615 | 0.581 | model |
@@ -76,6 +80,8 @@ Run 1 starts with the bias at the model's class-C level for full code with the b
 The boost release and the first step come together at valid and change one clk_out period by 0.54 to 0.64 us.
 Run 2 ended at the settled code at every corner, with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
 The drain's trough at the first trip lies at 38 to 61 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.013 V, 0.307 V below vdd.
+The code-step rows come from one run a corner that starts at the trip with full code and the boost, raises valid with the step to code 30 and later steps to 29, with the squarer left out of the deck.
+The drain's mean falls by more than 0.2 V at the release, because the gate's class-C level drops by about 0.2 V and follows only through R_b into Cc.
 The misses stand on the pending list with their reasons, and the design notes in doc/notes record what was tried.
 
 ## Blocks
