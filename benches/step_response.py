@@ -68,8 +68,7 @@ def overshoot(means, final):
 def settle_cycles(means, final, band, hold):
     """Cycles from the step until every later cycle mean lies within band of the final value.
 
-    At least hold cycles must lie inside the band before the tail that the final value
-    comes from, or the run is too short to tell.
+    The last hold cycles must all lie inside the band, or the run is too short to tell.
     """
     means = np.asarray(means, dtype=float)
     if band <= 0:
