@@ -152,20 +152,6 @@ def pierce_impedance(gm, c1=C_LOAD, c2=C_LOAD, c0=C0, omega=OMEGA):
     return complex(vout - vin)
 
 
-def extended(x, xs, ys):
-    """np.interp that continues the end segments in a straight line instead of holding their ends.
-
-    The shift table is measured at full code, whose gate DC lies below the boost's, and the servo
-    keeps the drain's DC where it is, so the shift goes on falling one for one with the gate DC.
-    """
-    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
-    if x < xs[0]:
-        return float(ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]))
-    if x > xs[-1]:
-        return float(ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]))
-    return float(np.interp(x, xs, ys))
-
-
 @dataclass
 class Oscillator:
     """The core at one corner: device fit, DAC current per code and the circuit around M1.
@@ -213,7 +199,7 @@ class Oscillator:
         if self.shift_gate is None:
             return shift
         gate, full = self.shift_gate
-        return shift + extended(gate_dc, gate, full) - extended(self.gate_op[code], gate, full)
+        return shift + np.interp(gate_dc, gate, full) - np.interp(self.gate_op[code], gate, full)
 
     def drain_ratio(self, gm):
         ratio = -self.c1 / self.c2 + 1j * gm / (OMEGA * self.c2)
