@@ -144,7 +144,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
      - serious
      - Thin-oxide presets leak into the hold charge at ff and 70 C, and a hysteresis below the hold ripple lets det toggle each cycle near the trip, so det first rises below the trip that the trip bench reports.
      - The presets and every switch on the hold and replica nodes are thick-oxide devices, and the comparator adds 1 nA to the replica while det is high, which lifts it by 5.6 to 6.9 mV, about 2.5 times the hold ripple. det now falls 8.6 to 9.9 mV of gate amplitude below the trip, which the model's search and the settled code take into account.
-     - trip bench at every corner (rows trip_window, trip_hysteresis, trip_first_rise, trip_no_toggle); system run 1 checks that det does not rise before xin's trough is within 2 mV of the trip; mismatch samples of the trip are not run yet
+     - trip bench at every corner (rows trip_window, trip_hysteresis, trip_first_rise, trip_no_toggle); system run 1 checks that det does not rise before xin's trough is within 2 mV of the trip; ``make trip-mismatch`` ran the trip bench over 20 fixed-seed mismatch samples at tt outside CI (316.1 to 324.2 mV, doc/crossings.rst)
    * - R24
      - minor
      - Switching a DAC group on draws its gate charge from pbias and stretches one clk_out period after valid has risen.
@@ -153,8 +153,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R25
      - serious
      - The bias-loop bench ran with the detector off and at rest, and its phase check at 1 Hz rejected any integrating loop.
-     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing. The codestep bench preloads the crystal at the trip with full code and the boost, raises valid with the code going to 30 on the same edge, as the logic does, and then steps the code to 29. It prints the drain's largest excursion of its cycle mean from the final value and the cycles until the mean stays within 5 mV of it. The drain settles in 117 to 168 cycles after the release and in 22 to 45 after the step to 29, far inside W, but dips by 214 to 232 mV at the release, more than the 125 mV that the drain headroom allows.
-     - biasloop bench at every corner (no operating point at some codes at tt and ss_1p08v_0c with the thick-oxide detector, on the pending list); codestep bench at every corner, whose dip at the boost release stands on the pending list
+     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing, at every code from MIN_CODE to 31 and at full code with the boost. The codestep bench preloads the crystal at the trip with full code and the boost, raises valid with the code going to 30 on the same edge, as the logic does, and then steps the code to 29. It prints the drain's largest excursion of its cycle mean from the final value and the cycles until the mean stays within 5 mV of it. The drain settles in 117 to 168 cycles after the release and in 22 to 45 after the step to 29, far inside W, but dips by 214 to 232 mV at the release, more than the 125 mV that the drain headroom allows.
+     - biasloop bench at every corner, at every code from 16 to 31 and at full code with the boost, and at ss_1p08v_70c (gatxo_crossing configuration); codestep bench at every corner, whose dip at the boost release stands on the pending list
    * - R26
      - serious
      - The whole-circuit run stalled where the squarer's first stage leaves its rail, and runs that passed by looser settings let a result latch jump to a second solution of a short trapezoidal step.
@@ -188,8 +188,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R32
      - serious
      - With the first M1 the full-code Rneg at ss with wcs load capacitors gives a start-up time past 1 s.
-     - A boost group of 48 units (about 410 nA at tt) is on from power-up until valid is latched, held off by the hold block's clk_valid on the unswitched supply; a 10 pF reservoir on pbias keeps the drain's coupling through the units' overlap from moving their current.
-     - negres at every corner (full code with the boost); clock_valid_time from the model
+     - A boost group of 48 units (about 410 nA at tt) is on from power-up until valid is latched, held off by the hold block's clk_valid on the unswitched supply. A 10 pF reservoir on pbias and another on the boost group's gates keep the drain's coupling through the units' overlap from moving their current, which gives at least 430 kOhm at the three corners; two crossings stay below it (design note on the boost gate reservoir).
+     - negres at every corner (full code with the boost); clock_valid_time from the model; the crossings outside CI
    * - R33
      - minor
      - A 0.57 V drain puts the crest at the trip above vdd - 0.12 V at 1.08 V.
