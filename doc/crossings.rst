@@ -74,3 +74,11 @@ The first run of the crossings (commit 3f53702) gave no squarer figure at ss_1p0
 The squarer bench now integrates with gear (design note on the squarer bench's timestep failure), which also lowered its current figures at the fast crossings, by 1.0 nA at ff_1p08v_70c and 4.3 nA at ff_wcs_1p32v_70c.
 The bias-loop bench's later rest attempts and the merged DAC units let every code reach rest (design note on the operating point of the bias-loop bench).
 The squarer bench took 34 s of CPU time at ss_1p08v_70c and the bias-loop bench 166 s, each run alone.
+
+Trip under mismatch
+-------------------
+
+``make trip-mismatch`` (configuration records/trip_mismatch.toml) ran the trip bench at tt over 20 fixed-seed mismatch samples, on commit f3aaee7, with the detector, comparator and ladder as schematics.
+The trip lay at 316.1 to 324.2 mV of gate amplitude (sigma 2.6 mV) against the window of 300 to 330 mV, the hysteresis at 2.28 to 2.72 times the hold ripple, and det neither fell after its first rise on the rising ramp nor rose again on the falling one in any sample.
+The first rise on the slow ramp lay within 0.38 mV of the trip.
+The DAC's smallest step over 20 mismatch samples is a row of the sign-off run at every corner.
