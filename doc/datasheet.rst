@@ -12,7 +12,7 @@ Operation
 ---------
 
 After por_n rises, the logic's reset synchroniser releases the search at code 31 with the detector enabled.
-Until clk_valid is latched, a boost group of 48 DAC units (about 410 nA at tt) adds to full code, so that the oscillation starts with about 440 kOhm of negative resistance; the hold block releases it when clk_valid rises, on the unswitched supply, so it stays off until the next por_n.
+Until clk_valid is latched, a boost group of 48 DAC units (about 410 nA at tt) adds to full code, so that the oscillation starts with 439 to 462 kOhm of negative resistance over the corners. A 10 pF capacitor holds the group's gates to vdd, so that the drain cannot move them through the units' overlap. The hold block releases the group when clk_valid rises, on the unswitched supply, so it stays off until the next por_n.
 The detector follows the negative peaks of xin on a held node, and the comparator sets det when the held peak passes the replica of the ladder tap.
 While det is high the comparator lifts the replica by about 6 mV, over twice the hold's ripple, so det falls about 9 to 10 mV of gate amplitude below the trip (trip bench, schematic).
 The first trip is accepted only when det is high at two samples 256 crystal cycles apart, and clk_valid then rises.
@@ -64,5 +64,5 @@ Limitations
 
 The core and the DAC are drawn and simulated extracted (capacitance only); the detector, comparator, ladder, squarer and hold block are simulated as schematics with estimated wire loads.
 The drain servo holds the drain at rest at 0.53 V at every corner, but it moves C_s's charge slowly, so after a sudden change of amplitude the bias takes 100 to 200 cycles to settle; the preloaded benches therefore start the bias at the model's class-C level.
-With the boost, full code gives 442, 367 and 429 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c (negres bench, extracted core and DAC), against the plan's 430 kOhm; the specification's row is 250 kOhm.
+With the boost, full code gives 461.7, 438.6 and 446.3 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c (negres bench, extracted core and DAC, commit 327bd5a), above the plan's 430 kOhm; at the crossings ss_1p08v_70c and ff_wcs_1p32v_70c it gives 377.5 and 367.5 kOhm. The specification's row is 250 kOhm.
 The period jitter figure is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient runs.
