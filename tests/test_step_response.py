@@ -140,3 +140,45 @@ def test_the_squarer_alone_is_left_out():
     with pytest.raises(xo.MeasurementError):
         codestep.without_squarer(top.replace("Xsquarer a b gatxo_squarer\n", ""))
     assert "Xsquarer" in (codestep.preload.ROOT / "spice" / "gatxo.spice").read_text()
+
+
+class Levels:
+    """Gate level 0.1 V per volt of amplitude, and no level above limit."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.asked = []
+
+    def operating(self, state, amplitude):
+        self.asked.append(amplitude)
+        if amplitude > self.limit:
+            raise codestep.model.gm.ModelError(f"no level at {amplitude}")
+        return 0.1 * amplitude, 0.0, 0.0, 0.0
+
+
+def test_preload_level_at_the_trip_when_the_model_has_one():
+    gate, level = codestep.preload_level(Levels(1.0), "boost", 0.32)
+    assert level == pytest.approx(0.32)
+    assert gate == pytest.approx(0.032)
+
+
+def test_preload_level_falls_back_to_the_largest_amplitude_below():
+    levels = Levels(0.28)
+    gate, level = codestep.preload_level(levels, "boost", 0.32)
+    assert level == pytest.approx(0.32 * 0.85)
+    assert gate == pytest.approx(0.032 * 0.85)
+    assert levels.asked == pytest.approx([0.32, 0.32 * 0.95, 0.32 * 0.9, 0.32 * 0.85])
+
+
+def test_preload_level_without_any_level_fails():
+    with pytest.raises(xo.MeasurementError):
+        codestep.preload_level(Levels(0.1), "boost", 0.32)
+
+
+def test_release_window_shows_counts_up_to_256_cycles():
+    means = np.full(codestep.RELEASE_CYCLES, 0.53)
+    means[255] = 0.52
+    assert step_response.settle_cycles(means, 0.53, codestep.BAND, codestep.HOLD_CYCLES) == 256
+    means[256] = 0.52
+    with pytest.raises(xo.MeasurementError):
+        step_response.settle_cycles(means, 0.53, codestep.BAND, codestep.HOLD_CYCLES)
