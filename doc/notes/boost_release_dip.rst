@@ -21,7 +21,7 @@ Fix
 
 The boost is released over a few R_b·Cc time constants, so the gate's class-C level follows the DAC current.
 The limiter current must stay above the group's gate leakage into xout, which flows from gb through the 48 units' overlap.
-With gb held between pbias and vdd on the schematic DAC, this leakage is 40 pA at tt and 0.23 to 0.51 nA at ff_1p32v_70c.
+With gb held at a fixed voltage on the schematic DAC (an operating point with valid high), this leakage grows as gb nears vdd, to 75 pA at tt and from 0.23 nA at pbias to 0.51 nA at ff_1p32v_70c.
 Because any current-limited pull-up stops short of vdd by a few mV against that leakage, the finisher bypasses the limiter at the end, and the dac bench's code-0 current is the same as before (262.8 pA at tt, extracted DAC).
 The limiter is set by the corner with the most leakage, and the rate by the reservoir, which is 20 pF instead of 10 pF.
 
@@ -31,7 +31,7 @@ Figures
 -------
 
 Codestep figures are from `signoff sim signoff/gatxo.toml codestep --corner C` at commit 53f1dca, on the extracted core and DAC with the other blocks as schematics and the squarer left out.
-Negres and powerup figures are from `signoff sim signoff/gatxo.toml negres --corner C` at commit 5f5e5b0 (the negres bench's nodeset, same netlists) and `signoff sim signoff/gatxo.toml powerup --corner tt` at 53f1dca.
+Negres figures are from `signoff sim signoff/gatxo.toml negres --corner C` at commit 5f5e5b0, which adds the negres bench's nodeset, and powerup figures from `signoff sim signoff/gatxo.toml powerup --corner C` at 53f1dca (tt) and ea036a0, whose circuit is the same.
 
 ================================================ ======= ============= =============
 figure                                           tt      ss_1p08v_0c   ff_1p32v_70c
@@ -47,7 +47,7 @@ bench processor time (s)                         322     342           287
 
 With the boost switched off at once the dip was 216.4, 231.6 and 213.9 mV (codestep at bbe4dce), and full code with the boost gave 461.7 kOhm at tt (negres at 1c930a1).
 The larger reservoir holds gb more firmly against the drain's coupling, which adds about 8 kOhm.
-The powerup bench at tt starts with the boost on (672.5 nA in M1) and settles in 4.547 ms.
+The powerup bench starts with the boost on at every corner (672.5, 712.1 and 638.6 nA in M1) and settles in 4.547, 6.104 and 3.418 ms at tt, ss_1p08v_0c and ff_1p32v_70c.
 The bench processor time includes the corner's model, kick and trip runs, and the transient itself takes about two minutes.
 The system bench, whose run 1 prints the clk_out period change at the release and the first step, has not been run with the slow release.
 
