@@ -199,18 +199,25 @@ def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELE
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.build(folder, top, params)
-    log = xo.run_stepped(lambda points: deck(corner, vvp, folder, vcm, ramp, stages, tail, points=points,
-                                             por_release=por_release, second=second, initial=initial),
-                         RETRY_POINTS, folder, "run")
-    cosim.check_log(log)
-    time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
-    planned = xo.measured(log, "planned_end_s")
-    if time[-1] < planned * (1 - 1e-4):
-        raise xo.MeasurementError(f"{name}: the run ended at {time[-1]:.6g} s, short of {planned:.6g} s")
-    jumps = latch_jumps(time, wave, corner.vdd, RAMP if ramp else 0.0)
-    if jumps:
-        raise xo.MeasurementError(f"{name}: result latch changed state against its input: {'; '.join(jumps)}")
-    return time, wave
+
+    # a latch that jumps to the trapezoidal step's second solution is a numerical event, so the
+    # run is repeated once at the finer step, where that jump fails the run
+    for points in RETRY_POINTS:
+        log = xo.run_stepped(lambda points: deck(corner, vvp, folder, vcm, ramp, stages, tail, points=points,
+                                                 por_release=por_release, second=second, initial=initial),
+                             RETRY_POINTS[RETRY_POINTS.index(points):], folder, "run")
+        cosim.check_log(log)
+        time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
+        planned = xo.measured(log, "planned_end_s")
+        if time[-1] < planned * (1 - 1e-4):
+            raise xo.MeasurementError(f"{name}: the run ended at {time[-1]:.6g} s, short of {planned:.6g} s")
+        jumps = latch_jumps(time, wave, corner.vdd, RAMP if ramp else 0.0)
+        if not jumps:
+            return time, wave
+        message = f"{name}: result latch changed state against its input: {'; '.join(jumps)}"
+        if points == RETRY_POINTS[-1]:
+            raise xo.MeasurementError(message)
+        print(f"{message}; rerun at {RETRY_POINTS[-1]} points a cycle", file=sys.stderr)
 
 
 def latch_jumps(time, wave, vdd, after):
