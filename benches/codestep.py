@@ -25,10 +25,8 @@ import xo
 # and still moved by 2 mV a cycle after 50 at ss_1p08v_0c, where it started at 0.21 V; after the
 # boost release it settled in 113 to 165 cycles and rang once at ss_1p08v_0c, so each window
 # less HOLD_CYCLES bounds the count that it can show, and a longer count fails the run
-# the release window less HOLD_CYCLES is the 256-cycle limit, because the slow release keeps
-# the drain moving for longer
 LEAD_CYCLES = 120
-RELEASE_CYCLES = 296
+RELEASE_CYCLES = 240
 STEP_CYCLES = 120
 FINAL_CYCLES = 20
 # the band is the settle bench's, within which a preloaded drain counts as at rest
@@ -38,7 +36,6 @@ EDGE = 5e-9
 # xtal_kick's default kick time
 KICK_START = 1e-6
 CODES = (31, 30, 29)
-PRELOAD_FACTORS = (1.0, 0.95, 0.9, 0.85, 0.8, 0.75)
 
 # 64 points a cycle and a reltol of 1e-3 gave the cycle means of 128 points within 1 mV, apart from
 # 4 mV in the first cycle after the code step, in 55% of the time; the lossless tank check
@@ -89,21 +86,6 @@ def response(label, time, drain, start, cycles):
                                   f"{FINAL_CYCLES} cycles")
 
 
-def preload_level(oscillator, state, amplitude):
-    """The model's class-c gate level for state at amplitude, or at the largest amplitude below it that has one.
-
-    With the boost the model finds no level at the trip at tt, because its drain swing grows past the
-    drain's dc there, so the preload takes the level from a smaller amplitude; the lead's settling
-    check then shows whether the run came to rest before the release.
-    """
-    for factor in PRELOAD_FACTORS:
-        try:
-            return oscillator.operating(state, amplitude * factor)[0], amplitude * factor
-        except model.gm.ModelError as err:
-            error = err
-    raise xo.MeasurementError(f"no class-c gate level from the model down to {factor:.0%} of the trip ({error})")
-
-
 def main():
     corner = preload.Corner()
     if "reltol=1e-3" not in OPTIONS:
@@ -119,9 +101,11 @@ def main():
 
     oscillator = model.corner_model(os.environ).oscillator
     state = model.gm.BOOST if model.gm.BOOST in oscillator.dac_current else 31
-    gate_dc, level = preload_level(oscillator, state, trip_gate)
+    try:
+        gate_dc = oscillator.operating(state, trip_gate)[0]
+    except model.gm.ModelError as err:
+        raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
     print(f"gate_dc_model_v = {gate_dc:.4f}")
-    print(f"gate_dc_model_amplitude_mv = {level * 1e3:.2f}")
 
     # steps land on a whole cycle from the kick, and each window starts there
     release = KICK_START + LEAD_CYCLES * xo.PERIOD

@@ -31,9 +31,6 @@ Itest xout xin dc 0 ac 1
 * source stepping failed from a zero start at tt and ss_1p08v_0c, and the transient fallback then
 * measured a drain that was not at rest, so the drain and its filter start at their target
 .nodeset v(xout)=0.53 v(xdut.xcore.filt)=0.53
-* the boost's release finisher gives the transient fallback a point with pbias and gb near vdd and the
-* drain near vss, so the bias nodes start near their tt level
-.nodeset v(xdut.pbias)={vdd-0.25} v(xdut.xdac.gb)={vdd-0.25}
 * with the detector enabled gmin and source stepping meet a singular matrix on the rhigh lines and
 * can fall back to a pseudo-transient point that is not at rest; smaller pivot thresholds avoid that,
 * and a point still not at rest is solved again with other thresholds

@@ -12,8 +12,7 @@ Operation
 ---------
 
 After por_n rises, the logic's reset synchroniser releases the search at code 31 with the detector enabled.
-Until clk_valid is latched, a boost group of 48 DAC units (about 410 nA at tt) adds to full code, so that the oscillation starts with 439 to 462 kOhm of negative resistance over the corners. A 20 pF capacitor holds the group's gates to vdd, so that the drain cannot move them through the units' overlap. The hold block releases the group when clk_valid rises, on the unswitched supply, so it stays off until the next por_n.
-The release is current-limited, so the boost current fades over some tens of cycles and the drain's DC stays within its headroom.
+Until clk_valid is latched, a boost group of 48 DAC units (about 410 nA at tt) adds to full code, so that the oscillation starts with 439 to 462 kOhm of negative resistance over the corners. A 10 pF capacitor holds the group's gates to vdd, so that the drain cannot move them through the units' overlap. The hold block releases the group when clk_valid rises, on the unswitched supply, so it stays off until the next por_n.
 The detector follows the negative peaks of xin on a held node, and the comparator sets det when the held peak passes the replica of the ladder tap.
 While det is high the comparator lifts the replica by about 6 mV, over twice the hold's ripple, so det falls about 9 to 10 mV of gate amplitude below the trip (trip bench, schematic).
 The first trip is accepted only when det is high at two samples 256 crystal cycles apart, and clk_valid then rises.

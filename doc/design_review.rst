@@ -153,8 +153,8 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R25
      - serious
      - The bias-loop bench ran with the detector off and at rest, and its phase check at 1 Hz rejected any integrating loop.
-     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing, at every code from MIN_CODE to 31 and at full code with the boost. The codestep bench preloads the crystal at the trip with full code and the boost, raises valid with the code going to 30 on the same edge, as the logic does, and then steps the code to 29. It prints the drain's largest excursion of its cycle mean from the final value and the cycles until the mean stays within 5 mV of it. The off switch of the boost group pulls its gate up through a current limiter of about 0.85 nA into a 20 pF reservoir, so the boost fades by e in about 20 cycles and the gate's class-C level follows, and a finisher takes the gate to vdd once the boost is down to a few percent. The drain's cycle mean then dips by 62 to 98 mV at the release and settles in 133 to 199 cycles, and the step to 29 dips by 12 to 24 mV and settles in 15 to 29 cycles.
-     - biasloop bench at every corner, at every code from 16 to 31 and at full code with the boost, and at ss_1p08v_70c (gatxo_crossing configuration); codestep bench at every corner
+     - The bench runs with the detector on, sweeps from 10 mHz, judges the feedback sign from the gain's slope at the bottom of the sweep, and takes the smallest margin over every unity crossing, at every code from MIN_CODE to 31 and at full code with the boost. The codestep bench preloads the crystal at the trip with full code and the boost, raises valid with the code going to 30 on the same edge, as the logic does, and then steps the code to 29. It prints the drain's largest excursion of its cycle mean from the final value and the cycles until the mean stays within 5 mV of it. The drain settles in 117 to 168 cycles after the release and in 22 to 45 after the step to 29, far inside W, but dips by 214 to 232 mV at the release, more than the 125 mV that the drain headroom allows.
+     - biasloop bench at every corner, at every code from 16 to 31 and at full code with the boost, and at ss_1p08v_70c (gatxo_crossing configuration); codestep bench at every corner, whose dip at the boost release stands on the pending list
    * - R26
      - serious
      - The whole-circuit run stalled where the squarer's first stage leaves its rail, and runs that passed by looser settings let a result latch jump to a second solution of a short trapezoidal step.
@@ -203,7 +203,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R35
      - minor
      - A make-before-break order on a DAC group's switches shorts pbias to vdd.
-     - No make-before-break order is used. The boost group starts its release when valid is latched, together with the first step, and its gate then rises through the release limiter, which also keeps an overlap of its switches at that edge from shorting pbias to vdd.
+     - No make-before-break order is used. The boost group releases when valid is latched, together with the first step, so one period change covers both.
      - system run 1 prints the period change at the boost release and the first step
    * - R36
      - minor

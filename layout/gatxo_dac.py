@@ -18,8 +18,6 @@ RESERVOIR = {"w": "40.8u", "l": "40.8u"}
 SMALL = {"w": "0.3u", "l": "0.13u", "ng": "1"}
 SWITCH = {"w": "0.5u", "l": "0.45u", "ng": "1"}
 BIAS = {"w": "1u", "l": "4u", "ng": "1"}
-LIMITER = {"w": "0.5u", "l": "4u", "ng": "1"}
-SENSE_SINK = {"w": "0.5u", "l": "8u", "ng": "1"}
 
 # array slot: unit at the origin, drain and source straps above, gate straps below
 PITCH_X = 6.4
@@ -38,9 +36,9 @@ def inverter(name, into, out):
     side.append(("pmos", f"{name}p", "pmos", SMALL, "vdd", into, out))
 
 
-def switch_pair(gate, on_drive, off_drive, off_source="vdd"):
+def switch_pair(gate, on_drive, off_drive):
     side.append(("pmos", f"on_{gate}", "pmosHV", SWITCH, "pbias", on_drive, gate))
-    side.append(("pmos", f"off_{gate}", "pmosHV", SWITCH, off_source, off_drive, gate))
+    side.append(("pmos", f"off_{gate}", "pmosHV", SWITCH, "vdd", off_drive, gate))
 
 
 for bit in range(5):
@@ -50,11 +48,7 @@ for bit in range(5):
 
 inverter("iba", "valid", "bbn")
 inverter("ibc", "bbn", "bb")
-switch_pair("gb", "bb", "bbn", "release")
-side.append(("pmos", "release_gb", "pmos", LIMITER, "vdd", "pbias", "release"))
-side.append(("pmos", "sense_gb", "pmos", UNIT, "vdd", "gb", "done"))
-side.append(("nmos", "sense_sink_gb", "nmosHV", SENSE_SINK, "vss", "nbias", "done"))
-side.append(("pmos", "finish_gb", "pmosHV", SWITCH, "vdd", "done", "release"))
+switch_pair("gb", "bb", "bbn")
 
 for index in range(4):
     side.append(("pmos", f"d{index}", "pmos", BIAS, "vdd", "iref", "iref"))
@@ -222,9 +216,9 @@ dac.cap_array(reservoir_x, reservoir_y, 2, 2, RESERVOIR, 40.8, 43.0)
 riser(*dac.top_plate_tap(reservoir_x + 20.4, reservoir_y + 0.55, -1), "pbias")
 riser(*dac.bottom_plate_tap(reservoir_x + 63.4, reservoir_y - 0.6, -1), "vdd")
 
-# boost gate reservoir beside it, twice as wide, top plate on gb
+# boost gate reservoir beside it, top plate on gb
 boost_x = reservoir_x + 43.0 + 40.8 + 8.0
-dac.cap_array(boost_x, reservoir_y, 4, 2, RESERVOIR, 40.8, 43.0)
+dac.cap_array(boost_x, reservoir_y, 2, 2, RESERVOIR, 40.8, 43.0)
 riser(*dac.top_plate_tap(boost_x + 20.4, reservoir_y + 0.55, -1), "gb")
 riser(*dac.bottom_plate_tap(boost_x + 63.4, reservoir_y - 0.6, -1), "vdd")
 

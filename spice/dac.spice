@@ -137,11 +137,10 @@ XI4d b4 b4n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28
 XSon4 g4 b4n pbias vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSof4 g4 b4 vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* boost gate reservoir, 20 pF to vdd
+* boost gate reservoir, 10 pF to vdd
 * the weak on switch leaves gb high-ohmic at 32 kHz, so the drain moved it by 4% through the units' overlap,
 * which cost about 90 kohm of full-code rneg with the boost at ss
-* its size also sets the release rate with the limiter below
-XCgb gb vdd cap_cmim w=81.6u l=163.2u
+XCgb gb vdd cap_cmim w=81.6u l=81.6u
 
 * boost switches, on while valid is low
 XIBa bbn valid vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -149,18 +148,5 @@ XIBb bbn valid vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1
 XIBc bb bbn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XIBd bb bbn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XSonB gb bb pbias vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSofB gb bbn release vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* release limiter, a tenth of a unit mirrored from pbias, in series with the off switch
-* gb then rises at about 0.85 nA into XCgb and the boost fades by e in some 20 cycles, slow enough for
-* the gate's class-C level to follow through R_b into Cc. the limiter must exceed the group's gate
-* leakage into xout, up to 0.5 nA at ff_1p32v_70c, where a 0.25 nA limiter stalled
-XRelB release pbias vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* release finisher, bypasses the limiter once the boost is down to about 5%
-* the limiter alone left gb some mV below vdd against that leakage, and code 0 drew 19 pA more at tt.
-* the unit-sized sense loses to the 0.4 nA nbias sink at a fixed share of the boost current
-XSenP done gb vdd vdd sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XSenN done nbias vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFinB release done vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSofB gb bbn vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends gatxo_dac
