@@ -19,7 +19,6 @@ Fix
 A 10 pF cap_cmim (XCgb, a 2 by 2 array beside the pbias reservoir) holds gb to vdd.
 With it gb moves by 0.9% of the drain's swing, as pbias does, and full code with the boost rises to 461.7, 438.6 and 446.3 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c.
 The boost group stays at 48 units.
-The reservoir was later doubled to 20 pF, because it also sets the rate of the current-limited boost release (design note on the drain dip at the boost release), and full code with the boost then gives 470.0, 447.6 and 454.0 kOhm at the three corners (commit 5f5e5b0).
 
 Attempts at the crossings
 -------------------------
