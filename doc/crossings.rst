@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-Each block's shortest bench was run once outside CI at four crossings of the ranges, by ``make crossings`` (configuration records/crossings.toml), on commit 1860598 with the core and the DAC extracted and the other blocks as schematics.
+Each block's shortest bench was run once outside CI at four crossings of the ranges, by ``make crossings`` (configuration records/crossings.toml), on commit ca2e364 with the core and the DAC extracted and the other blocks as schematics.
 The crossings are ff transistors at 70 C and 1.08 V (ff_1p08v_70c), ss transistors at 70 C and 1.08 V (ss_1p08v_70c), and passives at the corner opposite the transistors: ss transistors with best-case resistors and capacitors at 0 C and 1.08 V (ss_bcs_1p08v_0c), and ff transistors with worst-case ones at 70 C and 1.32 V (ff_wcs_1p32v_70c).
 The DAC bench ran without its mismatch samples (``--samples 0``).
 
@@ -16,10 +16,10 @@ The DAC bench ran without its mismatch samples (``--samples 0``).
      - ff_wcs_1p32v_70c
    * - negres, full code with the boost (kOhm)
      - >= 250 (plan 430)
-     - 447.5
-     - 383.2
-     - 535.5
-     - 371.9
+     - 439.8
+     - 377.5
+     - no rest
+     - 367.5
    * - dac, smallest step (nA)
      - >= 0.01
      - 7.77
@@ -52,22 +52,21 @@ The DAC bench ran without its mismatch samples (``--samples 0``).
      - all 1
    * - powerup, core start-up (ms)
      - <= 10
-     - 3.66
-     - 5.52
-     - 3.48
-     - 6.20
+     - 3.42
+     - 4.55
+     - 2.72
+     - 6.59
    * - biasloop, worst margin (deg)
      - >= 45
      - 52.3
-     - 49.4
+     - 50.4
      - 53.7
      - 47.4
 
-Every bench ran to its end at the four crossings, and every trip row (window, hysteresis over ripple, first rise, no toggle) and every hold case was met.
-The bias-loop bench covers every code from 16 to 31 and full code with the boost, whose margin lies at 85 to 95 deg; the worst margin is at code 16 everywhere.
+Every bench but negres at ss_bcs_1p08v_0c ran to its end at the four crossings, and every trip row (window, hysteresis over ripple, first rise, no toggle) and every hold case was met.
+The bias-loop bench covers every code from 16 to 31 and full code with the boost, whose margin lies at 85 to 98 deg; the worst margin is at code 16 everywhere.
 The squarer bench exits with a failure at ff_1p08v_70c and ff_wcs_1p32v_70c only because its current rises above the 15 nA of the typical budget there, as it does at ff_1p32v_70c; that row holds at tt alone, and the duty rows and the hysteresis were met at all four crossings.
-The plan's 430 kOhm at full code with the boost is met at ff_1p08v_70c and ss_bcs_1p08v_0c and missed at ss_1p08v_70c and ff_wcs_1p32v_70c, which stand on the pending list (design note on the boost gate reservoir).
-The negres bench's printed figure without the boost at ss_1p08v_70c (-11 kOhm) comes from an operating point that ngspice reached only by its transient fallback, so it is not a rest point and is no figure; the row uses the state with the boost, which reached rest.
+The plan's 430 kOhm at full code with the boost is met at ff_1p08v_70c and missed at ss_1p08v_70c and ff_wcs_1p32v_70c, and at ss_bcs_1p08v_0c the negres deck found no rest point with the boost (both pivot settings ended with the drain near vss), so it gave no figure there; these stand on the pending list (design note on the boost gate reservoir).
 
 The first run of the crossings (commit 3f53702) gave no squarer figure at ss_1p08v_70c, where trapezoidal integration stalled the bench's time step, and no bias-loop margin there, where the closed-loop rest transient stalled at code 19.
 The squarer bench now integrates with gear (design note on the squarer bench's timestep failure), and the bias-loop bench's later rest attempts and the merged DAC units let every code reach rest (design note on the operating point of the bias-loop bench).
