@@ -29,6 +29,7 @@ Attempt with a current-limited release
 
 A limiter of about 0.85 nA (a 0.5 um by 4 um PMOS on pbias in series with the boost group's off switch), a finisher that bypasses it once the boost is down to about 5%, and a 20 pF gate reservoir let the boost fade by e in about 20 cycles.
 The codestep bench then gave a dip of 88.8, 98.2 and 61.7 mV and settling in 133, 199 and 180 cycles at tt, ss_1p08v_0c and ff_1p32v_70c, which meets both rows.
-In the whole-circuit run 1 of the same circuit (CI run of commit ce3bbff), however, det rose at about 309 mV of gate amplitude at tt and ss_1p08v_0c, 10 mV below the trip bench's trip, and the gate amplitude did not reach that trip before the run's end, so function failed at both corners.
+In the whole-circuit run 1 of the same circuit (CI run of commit ce3bbff), however, the gate amplitude at tt and ss_1p08v_0c grew by only about 0.06 mV a cycle from 308 mV and did not reach the trip bench's trip before the run's end, so function failed at both corners.
+det rose at about 309 mV there, as it does without the change (308.8 and 310.1 mV in the CI run of commit ca2e364, where the amplitude then reached the trip at 3.38 and 3.29 ms).
 The cause was not found in the time available, and the change was taken out again.
 It is kept apart from the design until system run 1 passes with it.
