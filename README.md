@@ -41,45 +41,46 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from `signoff sim signoff/gatxo.toml BENCH --corner C` runs of this circuit (commits 10d341c to 3f53702, for the system and settle rows d701f63, for the squarer rows efadc4d, and for the code-step rows bbe4dce), which simulate the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named.
+The figures below come from the sign-off run of `.ci/run` on commit ca2e364 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold, core-configuration and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| negative resistance at full code with the boost | >= 250 kOhm (plan 430) | 441.7 | 367.2 | 428.7 | extracted |
+| negative resistance at full code with the boost | >= 250 kOhm (plan 430) | 461.7 | 438.6 | 446.3 | extracted |
 | negative resistance, core configuration | >= 250 kOhm | 447.5 | 375.0 | 437.7 | extracted core |
 | settled code (model's search, transistor trip and release) | | 16 | 17 | 16 | model |
-| growth over 100 cycles from 250 mV | >= 1 uV | 365 | | | extracted |
-| decay over 100 cycles from 400 mV | >= 1 uV | 1177 | | | extracted |
-| fundamental over dc at 300 mV | >= 1.5 | 1.77 | | | extracted |
-| duty cycle into 100 fF | 40 to 60 % | 48.0 | 49.3 | 48.1 | extracted |
-| squarer alone, duty at 300 mV | 45 to 55 % | 50.3 | 51.1 | 48.8 | schematic squarer |
+| growth over 100 cycles from 250 mV | >= 1 uV | 365.0 | 319.0 | 453.4 | extracted |
+| decay over 100 cycles from 400 mV | >= 1 uV | 1187.6 | 1154.2 | 1426.3 | extracted |
+| fundamental over dc at 300 mV | >= 1.5 | 1.768 | 1.772 | 1.740 | extracted |
+| duty cycle into 100 fF | 40 to 60 % | 50.2 | 51.2 | 48.7 | extracted |
+| squarer alone, duty at 300 mV | 45 to 55 % | 50.2 | 51.1 | 48.8 | schematic squarer |
 | squarer's own current at 300 mV | <= 15 nA (tt) | 13.1 | 10.1 | 30.7 | schematic squarer |
-| smallest DAC step, 20 mismatch samples | >= 0.01 nA | 7.24 | | | extracted |
-| boost group current, 20 mismatch samples | | 398 to 418 nA | | | extracted |
+| smallest DAC step, 20 mismatch samples | >= 0.01 nA | 6.34 | | | extracted |
+| boost group current, 20 mismatch samples | | 392 to 419 nA | | | extracted |
 | bias-loop margin, worst code, detector on | >= 45 deg | 50.4 | 50.7 | 52.2 | extracted |
-| drain dip at the boost release, cycle mean | <= 125 mV | 216.4 | 231.6 | 213.9 | extracted, no squarer |
-| drain settling after the boost release, 5 mV | <= 256 cycles | 117 | 168 | 136 | extracted, no squarer |
-| drain dip at the step from 30 to 29 | <= 125 mV | 20.0 | 30.2 | 13.7 | extracted, no squarer |
-| drain settling after the step from 30 to 29 | <= 256 cycles | 31 | 45 | 22 | extracted, no squarer |
-| core start-up after the supply ramp | <= 10 ms | 4.40 | 6.41 | 3.51 | extracted |
-| detector trip as gate amplitude | 300 to 330 mV | 318.8 | | | extracted |
+| drain dip at the boost release, cycle mean | <= 125 mV | 226.1 | 218.7 | 218.7 | extracted, no squarer |
+| drain settling after the boost release, 5 mV | <= 256 cycles | 129 | 164 | 137 | extracted, no squarer |
+| drain dip at the step from 30 to 29 | <= 125 mV | 20.4 | 29.8 | 13.7 | extracted, no squarer |
+| drain settling after the step from 30 to 29 | <= 256 cycles | 32 | 42 | 22 | extracted, no squarer |
+| core start-up after the supply ramp | <= 10 ms | 3.94 | 6.13 | 2.47 | extracted |
+| detector trip as gate amplitude | 300 to 330 mV | 319.6 | 320.3 | 319.0 | extracted |
 | clock valid from thermal noise | <= 1 s (plan 0.85) | 0.579 | 0.615 | 0.581 | model |
 | calibration done from thermal noise | <= 6 s | 4.33 | 4.11 | 4.33 | model |
-| model against transistors, core I1 | <= 10 % | 0.43 | 0.32 | 1.65 | model and extracted |
+| model against transistors, core I1 | <= 10 % | 4.48 | 3.79 | 5.50 | model and extracted |
 | core loss at the drain's 0.53 V | (plan 25 kOhm) | 22.9 | | | model deck, extracted |
-| drain at the first trip, dc, trough, crest | | 0.523, 0.038, 0.983 | 0.527, 0.061, 0.953 | 0.532, 0.041, 1.013 | extracted |
-| clk_out period change at the boost release and first step | | 537 ns | 636 ns | 608 ns | extracted |
-| supply current after calibration | <= 200 nA (tt) | 163.5 | 179.4 | 199.0 | extracted |
-| whole-circuit function | 1 | 1 | 1 | 1 | extracted |
+| drain at the first trip, dc, trough, crest | | 0.523, 0.034, 0.994 | 0.526, 0.039, 0.978 | 0.532, 0.038, 1.021 | extracted |
+| clk_out period change at the boost release and first step | | 662 ns | 666 ns | 702 ns | extracted |
+| supply current after calibration | <= 200 nA (tt) | 163.5 | 179.4 | | extracted |
+| whole-circuit function | 1 | 1 | 1 | | extracted |
+| period jitter (stretch, from .noise) | <= 5 ns | 6.61 | 6.26 | 9.01 | estimate, schematic |
 | hold bench cases (7) | all 1 | all 1 | | | schematic |
 
-The settle figures come from one run at tt (extracted core and DAC, 60 settling cycles, repeated with 200 where the drain had not settled); the other corners run in CI.
-The whole-circuit bench runs at 256 points a cycle and fails a run in which a result latch changes state against its input.
-Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 4 mV below the trip, releases por_n after 1 ms, and at every corner det rose, valid followed 66.5 cycles later (the co-simulated logic confirms over 64 cycles; the logic bench runs the full 256) and the code stepped to 30.
-The boost release and the first step come together at valid and change one clk_out period by 0.54 to 0.64 us.
-Run 2 ended at the settled code at every corner, with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
-The drain's trough at the first trip lies at 38 to 61 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.013 V, 0.307 V below vdd.
+The whole-circuit bench runs at 256 points a cycle and fails a run in which a result latch changes state against its input; a run whose latches jump is repeated once at 512 points a cycle, where the same check applies.
+Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 4 mV below the trip, releases por_n after 1 ms, and at every corner det rose, valid followed (the co-simulated logic confirms over 64 cycles; the logic bench runs the full 256) and the code stepped to 30.
+det rose at 308.8 to 313.3 mV of gate amplitude, 6 to 11 mV below the trip bench's trip, within the specification's window.
+The boost release and the first step come together at valid and change one clk_out period by 0.66 to 0.70 us.
+Run 2 ended at the settled code at tt and ss, with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
+The drain's trough at the first trip lies at 34 to 39 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.021 V, 0.299 V below vdd.
 The code-step rows come from one run a corner that starts at the trip with full code and the boost, raises valid with the step to code 30 and later steps to 29, with the squarer left out of the deck.
 The drain's mean falls by more than 0.2 V at the release, because the gate's class-C level drops by about 0.2 V and follows only through R_b into Cc.
 The misses stand on the pending list with their reasons, and the design notes in doc/notes record what was tried.
