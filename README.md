@@ -41,13 +41,13 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on commit ca2e364 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold, core-configuration and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702.
+The figures below come from the sign-off run of `.ci/run` on commit ca2e364 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | negative resistance at full code with the boost | >= 250 kOhm (plan 430) | 461.7 | 438.6 | 446.3 | extracted |
-| negative resistance, core configuration | >= 250 kOhm | 447.5 | 375.0 | 437.7 | extracted core |
+| negative resistance, core configuration | >= 250 kOhm | 466.6 | 440.3 | 454.8 | extracted core |
 | settled code (model's search, transistor trip and release) | | 16 | 17 | 16 | model |
 | growth over 100 cycles from 250 mV | >= 1 uV | 365.0 | 319.0 | 453.4 | extracted |
 | decay over 100 cycles from 400 mV | >= 1 uV | 1187.6 | 1154.2 | 1426.3 | extracted |
@@ -70,8 +70,8 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | core loss at the drain's 0.53 V | (plan 25 kOhm) | 22.9 | | | model deck, extracted |
 | drain at the first trip, dc, trough, crest | | 0.523, 0.034, 0.994 | 0.526, 0.039, 0.978 | 0.532, 0.038, 1.021 | extracted |
 | clk_out period change at the boost release and first step | | 662 ns | 666 ns | 702 ns | extracted |
-| supply current after calibration | <= 200 nA (tt) | 163.5 | 179.4 | | extracted |
-| whole-circuit function | 1 | 1 | 1 | | extracted |
+| supply current after calibration | <= 200 nA (tt) | 163.5 | 179.4 | 198.9 | extracted |
+| whole-circuit function | 1 | 1 | 1 | 1 | extracted |
 | period jitter (stretch, from .noise) | <= 5 ns | 6.61 | 6.26 | 9.01 | estimate, schematic |
 | hold bench cases (7) | all 1 | all 1 | | | schematic |
 
@@ -79,7 +79,7 @@ The whole-circuit bench runs at 256 points a cycle and fails a run in which a re
 Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 4 mV below the trip, releases por_n after 1 ms, and at every corner det rose, valid followed (the co-simulated logic confirms over 64 cycles; the logic bench runs the full 256) and the code stepped to 30.
 det rose at 308.8 to 313.3 mV of gate amplitude, 6 to 11 mV below the trip bench's trip, within the specification's window.
 The boost release and the first step come together at valid and change one clk_out period by 0.66 to 0.70 us.
-Run 2 ended at the settled code at tt and ss, with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
+Run 2 ended at the settled code at every corner (at ff after a rerun at 512 points a cycle, where the latches held), with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
 The drain's trough at the first trip lies at 34 to 39 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.021 V, 0.299 V below vdd.
 The code-step rows come from one run a corner that starts at the trip with full code and the boost, raises valid with the step to code 30 and later steps to 29, with the squarer left out of the deck.
 The drain's mean falls by more than 0.2 V at the release, because the gate's class-C level drops by about 0.2 V and follows only through R_b into Cc.
