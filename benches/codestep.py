@@ -89,7 +89,7 @@ def response(label, time, drain, start, cycles):
 def main():
     corner = preload.Corner()
     if "reltol=1e-3" not in OPTIONS:
-        raise xo.MeasurementError("the preloaded runs' options no longer hold a reltol of 1e-4")
+        raise xo.MeasurementError("the preloaded runs' options hold no reltol=1e-4 to loosen")
     drift, _ = preload.lc_drift(corner, options=OPTIONS, points=POINTS_PER_CYCLE)
     print(f"lc_drift_uv = {drift * 1e6:.3f}")
     if drift > 10e-6:
