@@ -41,7 +41,7 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on commit ca2e364 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702.
+The figures below come from the sign-off run of `.ci/run` on commit ca2e364 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702, and the bracketed clock-valid times from `signoff sim` runs of the model bench on commit 4f5826c, which gave the same unbracketed times.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
@@ -64,7 +64,7 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | drain settling after the step from 30 to 29 | <= 256 cycles | 32 | 42 | 22 | extracted, no squarer |
 | core start-up after the supply ramp | <= 10 ms | 3.94 | 6.13 | 2.47 | extracted |
 | detector trip as gate amplitude | 300 to 330 mV | 319.6 | 320.3 | 319.0 | extracted |
-| clock valid from thermal noise | <= 1 s (plan 0.85) | 0.579 | 0.615 | 0.581 | model |
+| clock valid from thermal noise | <= 1 s (plan 0.85) | 0.579 (0.642) | 0.615 (0.687) | 0.581 (0.644) | model, whose start-up Rneg lies above the negres bench's, so these times are low; in brackets with the model's loss raised by the 38 to 39 kOhm by which its full-code Rneg exceeds the transistors', which still leaves its Rneg with the boost 48 to 56 kOhm above the negres bench's |
 | calibration done from thermal noise | <= 6 s | 4.33 | 4.11 | 4.33 | model |
 | model against transistors, core I1 | <= 10 % | 4.48 | 3.79 | 5.50 | model and extracted |
 | core loss at the drain's 0.53 V | (plan 25 kOhm) | 22.9 | | | model deck, extracted |
