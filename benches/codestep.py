@@ -6,12 +6,14 @@ the code going from 31 to 30 on the same edge, as the logic does. Once the drain
 the search's next step follows (30 to 29). The drain's mean over each crystal cycle gives the
 excursion from its final value and the cycles it takes to stay within a band of it.
 
-The deck holds the core, the DAC and the enabled detector, comparator and ladder, but not the
-squarer, whose edges cost three quarters of the run time and which only loads xin with a gate.
+The deck holds the core, the DAC, the enabled detector, comparator and ladder, and the squarer's
+input stage, which loads xin as the whole squarer does; its output stages, whose edges cost three
+quarters of the run time, are left out.
 """
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -55,15 +57,6 @@ def inputs(vdd, release, step, codes=CODES, edge=EDGE):
     return "\n".join(lines)
 
 
-def without_squarer(text):
-    """The top level with its squarer left out."""
-    lines = text.splitlines()
-    squarer = [line for line in lines if line.split()[:1] == ["Xsquarer"]]
-    if len(squarer) != 1:
-        raise xo.MeasurementError(f"the top level holds {len(squarer)} squarer instances, one expected")
-    return "\n".join(line for line in lines if line not in squarer) + "\n"
-
-
 def response(label, time, drain, start, cycles):
     """Print the drain's DC response to a step at start; the excursion and the settling count."""
     means = step_response.cycle_means(time, drain, start, cycles)
@@ -89,7 +82,7 @@ def response(label, time, drain, start, cycles):
 def main():
     corner = preload.Corner()
     if "reltol=1e-3" not in OPTIONS:
-        raise xo.MeasurementError("the preloaded runs' options no longer hold a reltol of 1e-4")
+        raise xo.MeasurementError("the preloaded runs' options hold no reltol=1e-4 to loosen")
     drift, _ = preload.lc_drift(corner, options=OPTIONS, points=POINTS_PER_CYCLE)
     print(f"lc_drift_uv = {drift * 1e6:.3f}")
     if drift > 10e-6:
@@ -113,8 +106,9 @@ def main():
     cycles = LEAD_CYCLES + RELEASE_CYCLES + STEP_CYCLES
     folder = corner.folder / "codestep"
     folder.mkdir(parents=True, exist_ok=True)
-    top = folder / "gatxo_loop.spice"
-    top.write_text(without_squarer((preload.ROOT / "spice" / "gatxo.spice").read_text()))
+    top = folder / "gatxo_squarer_input.spice"
+    top.write_text(preload.squarer_input_top((preload.ROOT / "spice" / "gatxo.spice").read_text(),
+                                             Path(corner.netlist).read_text()))
     drive = inputs(corner.vdd, release, step)
     xo.run_stepped(lambda points: preload.deck(corner, CODES[0], trip_gate / per_volt, cycles, det_en=1,
                                                points=points, initial=preload.bias_preload(gate_dc),

@@ -40,18 +40,21 @@ op
 let vdrain = v(xout)
 let vgate = v(xdut.xcore.gate)
 let vshift = v(xdut.xcore.lsout)
-if abs(vgate - vshift) > 5m | abs(vdrain - 0.53) > 0.1
+let vfilt = v(xdut.xcore.filt)
+if abs(vgate - vshift) > 5m | abs(vdrain - 0.53) > 0.1 | abs(vfilt - vdrain) > 5m
   reset
   option pivrel=1e-3 pivtol=1e-15
   op
   let vdrain = v(xout)
   let vgate = v(xdut.xcore.gate)
   let vshift = v(xdut.xcore.lsout)
+  let vfilt = v(xdut.xcore.filt)
 end
-print vdrain vgate vshift
-* the bias line carries no dc, so a point with the gate away from lsout is not at rest, and gmin
-* stepping can also end on the dead state with the drain and the gate near vss
-if abs(vgate - vshift) > 5m | abs(vdrain - 0.53) > 0.1
+print vdrain vgate vshift vfilt
+* the bias and filter lines carry no dc, so a point with the gate away from lsout or the filter
+* away from the drain is not at rest, and gmin stepping can also end on the dead state with the
+* drain and the gate near vss
+if abs(vgate - vshift) > 5m | abs(vdrain - 0.53) > 0.1 | abs(vfilt - vdrain) > 5m
   echo "error: the operating point with the boost is not at rest"
 else
   ac lin 1 32768 32768
@@ -60,29 +63,5 @@ else
   print rneg_kohm
 end
 
-* full code once the boost is off, where the search starts
-alterparam boost = 0
-reset
-op
-let vdrain_noboost = v(xout)
-let vgate_noboost = v(xdut.xcore.gate)
-let vshift_noboost = v(xdut.xcore.lsout)
-if abs(vgate_noboost - vshift_noboost) > 5m | abs(vdrain_noboost - 0.53) > 0.1
-  reset
-  option pivrel=1e-3 pivtol=1e-15
-  op
-  let vdrain_noboost = v(xout)
-  let vgate_noboost = v(xdut.xcore.gate)
-  let vshift_noboost = v(xdut.xcore.lsout)
-end
-print vdrain_noboost vgate_noboost
-* printed only, so a point that is not at rest leaves its figure out and says so
-if abs(vgate_noboost - vshift_noboost) > 5m | abs(vdrain_noboost - 0.53) > 0.1
-  echo "no rest point found without the boost, rneg_noboost not printed"
-else
-  ac lin 1 32768 32768
-  let rneg_noboost_kohm = -real(v(xin) - v(xout)) / 1000
-  print rneg_noboost_kohm
-end
 .endc
 .end

@@ -1,6 +1,7 @@
 """Preloaded transient runs of the whole GATXO circuit at a fixed code."""
 
 import os
+import re
 from pathlib import Path
 
 import shared
@@ -101,9 +102,9 @@ wrdata run.dat {saved}
 """
 
 
-def run(corner, name, code, vcm, cycles, det_en=0, initial=""):
+def run(corner, name, code, vcm, cycles, det_en=0, initial="", top=ROOT / "spice" / "gatxo.spice"):
     folder = corner.folder / name
-    xo.run_stepped(lambda points: deck(corner, code, vcm, cycles, det_en, points, initial), RETRY_POINTS,
+    xo.run_stepped(lambda points: deck(corner, code, vcm, cycles, det_en, points, initial, top=top), RETRY_POINTS,
                    folder, "run")
     return xo.read_wrdata(folder / "run.dat", SAVED)
 
@@ -146,3 +147,33 @@ wrdata run.dat v(a)
     time, wave = xo.read_wrdata(folder / "run.dat", ["a"])
     change, amplitude = xo.envelope_change(time, wave["a"], 2 * xo.PERIOD, cycles)
     return abs(change), amplitude
+
+
+# the squarer's input pair with its tail and loads, which is all of it that xin sees; its output
+# stages are left out, whose edges take most of a preloaded run's time
+SQUARER_INPUT_NETS = {"xin", "vref", "tail", "side_a", "side_b", "nbias", "vdd", "vss"}
+
+
+def squarer_input_top(top_text, cells_text):
+    """The top level with its squarer cut to the input stage, as a subcircuit gatxo_squarer_input.
+
+    A device of the squarer stays when all four of its nets belong to the input stage.
+    """
+    lines = top_text.splitlines()
+    squarer = [index for index, line in enumerate(lines) if line.split()[:1] == ["Xsquarer"]]
+    if len(squarer) != 1:
+        raise xo.MeasurementError(f"the top level holds {len(squarer)} squarer instances, one expected")
+    fields = lines[squarer[0]].split()
+    if len(fields) != 9 or fields[-1] != "gatxo_squarer":
+        raise xo.MeasurementError(f"unexpected squarer instance '{lines[squarer[0]]}'")
+    body = re.search(r"^\.subckt gatxo_squarer xin vref clk_out pbias nbias vdd vss\s*$(.*?)^\.ends",
+                     cells_text, re.M | re.S)
+    if body is None:
+        raise xo.MeasurementError("no gatxo_squarer subcircuit with the ports xin vref clk_out pbias nbias vdd vss")
+    kept = [line for line in body.group(1).splitlines()
+            if line[:1].lower() == "x" and set(line.split()[1:5]) <= SQUARER_INPUT_NETS]
+    if not any(line.split()[2] == "xin" for line in kept) or len(kept) < 4:
+        raise xo.MeasurementError(f"the squarer's input stage was not found ({len(kept)} devices)")
+    lines[squarer[0]] = " ".join(fields[:3] + fields[4:8] + ["gatxo_squarer_input"])
+    return ("\n".join(lines) + "\n\n.subckt gatxo_squarer_input xin vref pbias nbias vdd vss\n"
+            + "\n".join(kept) + "\n.ends gatxo_squarer_input\n")

@@ -7,6 +7,7 @@ at the trip at full code.
 
 import os
 import sys
+from pathlib import Path
 
 import model
 import preload
@@ -34,7 +35,7 @@ def settle_lead(settled, lead, longest=LONGEST_SETTLE):
     return lead if lead <= longest else None
 
 
-def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator, first_lead=SETTLE_CYCLES):
+def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator, top, first_lead=SETTLE_CYCLES):
     try:
         gate_dc = oscillator.operating(code, amplitude)[0]
     except model.gm.ModelError as err:
@@ -43,7 +44,8 @@ def envelope_run(corner, name, code, amplitude, per_volt, measure, oscillator, f
     initial = preload.bias_preload(gate_dc)
     lead = first_lead
     while True:
-        time, wave = preload.run(corner, name, code, amplitude / per_volt, lead + measure + 1, initial=initial)
+        time, wave = preload.run(corner, name, code, amplitude / per_volt, lead + measure + 1, initial=initial,
+                                 top=top)
         start = lead * xo.PERIOD
         settled = xo.settled_cycle(time, wave["xout"], start, measure, DRAIN_TOLERANCE)
         if settled <= lead:
@@ -91,18 +93,24 @@ def main():
     print(f"code = {code}")
     oscillator = corner_model.oscillator
 
-    growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES, oscillator)
+    # the squarer's output stages switch on every cycle and only load the supply, so the envelope
+    # runs keep its input stage alone, which took a quarter of the time at tt
+    top = corner.folder / "gatxo_squarer_input.spice"
+    top.write_text(preload.squarer_input_top((preload.ROOT / "spice" / "gatxo.spice").read_text(),
+                                             Path(corner.netlist).read_text()))
+
+    growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES, oscillator, top)
     print(f"gate_250_mv = {mean * 1e3:.2f}")
     print(f"growth_250_uv = {growth * 1e6:.3f}")
     print_levels("250", time, wave, start, MEASURE_CYCLES)
 
-    change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES, oscillator,
+    change, mean, time, wave, start = envelope_run(corner, "decay_400", code, 0.400, per_volt, MEASURE_CYCLES, oscillator, top,
                                                    SETTLE_CYCLES_400)
     print(f"gate_400_mv = {mean * 1e3:.2f}")
     print(f"decay_400_uv = {-change * 1e6:.3f}")
     print_levels("400", time, wave, start, MEASURE_CYCLES)
 
-    _, mean, time, wave, start = envelope_run(corner, "drive_300", code, 0.300, per_volt, 20, oscillator)
+    _, mean, time, wave, start = envelope_run(corner, "drive_300", code, 0.300, per_volt, 20, oscillator, top)
     print(f"gate_300_mv = {mean * 1e3:.2f}")
     print(f"i1_over_i0 = {xo.fundamental_to_dc(time, wave['m1'], start, 20):.4f}")
     i0, i1 = xo.fundamental_and_dc(time, wave["m1"], start, 20)

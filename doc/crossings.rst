@@ -71,6 +71,7 @@ The plan's 430 kOhm at full code with the boost is met at ff_1p08v_70c and misse
 The first run of the crossings (commit 3f53702) gave no squarer figure at ss_1p08v_70c, where trapezoidal integration stalled the bench's time step, and no bias-loop margin there, where the closed-loop rest transient stalled at code 19.
 The squarer bench now integrates with gear (design note on the squarer bench's timestep failure), and the bias-loop bench's later rest attempts and the merged DAC units let every code reach rest (design note on the operating point of the bias-loop bench).
 Both cases are kept as rows at ss_1p08v_70c in the configuration signoff/gatxo_crossing.toml, which CI runs.
+The same configuration holds the plan's 430 kOhm at full code with the boost as rows at the three corners and at the four crossings, so the negres bench runs at every crossing in CI; the crossings row stands on the pending list.
 
 Trip under mismatch
 -------------------

@@ -46,3 +46,35 @@ def test_stall_at_every_step_fails(monkeypatch, tmp_path):
     with pytest.raises(xo.MeasurementError):
         preload.run(FakeCorner(tmp_path), "grow", 19, 100.0, 10)
     assert len(calls) == 3
+
+
+SQUARER_CELLS = """.subckt gatxo_squarer xin vref clk_out pbias nbias vdd vss
+XMT1 tail nbias vss vss sg13_hv_nmos w=1u l=4u
+XM1 side_a xin tail vss sg13_lv_nmos w=2u l=2u
+XM2 side_b vref tail vss sg13_lv_nmos w=2u l=2u
+XM3 side_a side_a vdd vdd sg13_lv_pmos w=1u l=2u
+XM4 side_b side_b vdd vdd sg13_lv_pmos w=1u l=2u
+XM7 compare side_a vdd vdd sg13_lv_pmos w=1u l=2u
+XMO clk_out stage3 vss vss sg13_lv_nmos w=1u l=0.13u
+.ends gatxo_squarer
+"""
+SQUARER_TOP = ".subckt gatxo a b\nXsquarer xin vref clk_out pbias nbias vdd vss gatxo_squarer\n.ends gatxo\n"
+
+
+def test_squarer_keeps_its_input_stage_alone():
+    top = preload.squarer_input_top(SQUARER_TOP, SQUARER_CELLS)
+    assert "Xsquarer xin vref pbias nbias vdd vss gatxo_squarer_input" in top
+    stage = top.split(".subckt gatxo_squarer_input")[1]
+    assert all(name in stage for name in ("XMT1", "XM1 ", "XM2 ", "XM3 ", "XM4 "))
+    assert "XM7" not in stage and "XMO" not in stage and "clk_out" not in stage
+
+
+@pytest.mark.parametrize("top, cells", [
+    (SQUARER_TOP.replace("Xsquarer", "Xother"), SQUARER_CELLS),
+    (SQUARER_TOP + SQUARER_TOP, SQUARER_CELLS),
+    (SQUARER_TOP, SQUARER_CELLS.replace("XM1 side_a xin", "XM1 side_a vref")),
+    (SQUARER_TOP, SQUARER_CELLS.replace("gatxo_squarer xin", "gatxo_squarer in")),
+])
+def test_squarer_input_stage_fails_on_a_garbled_netlist(top, cells):
+    with pytest.raises(xo.MeasurementError):
+        preload.squarer_input_top(top, cells)

@@ -132,11 +132,3 @@ def test_a_run_short_of_its_stop_fails():
         step_response.check_end(time[:-10], 10e-3)
     with pytest.raises(xo.MeasurementError):
         step_response.check_end(np.array([]), 10e-3)
-
-
-def test_the_squarer_alone_is_left_out():
-    top = ".subckt gatxo a b\nXcore a b gatxo_core\nXsquarer a b gatxo_squarer\nCw a 0 1f\n.ends gatxo\n"
-    assert codestep.without_squarer(top) == ".subckt gatxo a b\nXcore a b gatxo_core\nCw a 0 1f\n.ends gatxo\n"
-    with pytest.raises(xo.MeasurementError):
-        codestep.without_squarer(top.replace("Xsquarer a b gatxo_squarer\n", ""))
-    assert "Xsquarer" in (codestep.preload.ROOT / "spice" / "gatxo.spice").read_text()

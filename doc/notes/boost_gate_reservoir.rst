@@ -71,4 +71,5 @@ The 430 kOhm at the two crossings therefore stays on the pending list with these
 The specification's 250 kOhm is met everywhere with a wide margin.
 
 A point found by the negres deck with the drain and gate near vss passed its old test, which compared only the gate with lsout.
-The deck now also requires the drain within 0.1 V of 0.53 V before it takes a figure, and solves again with other pivot thresholds otherwise.
+The deck now also requires the drain within 0.1 V of 0.53 V and the drain filter within 5 mV of the drain before it takes a figure, and solves again with other pivot thresholds otherwise.
+Its figure without the boost is no longer printed, because ngspice reached that state at ss_1p08v_70c only by its transient fallback, which the deck cannot see, and printed -11 kOhm from it; the model bench prints the transistor figure without the boost from runs that reject that fallback.

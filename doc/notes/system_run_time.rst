@@ -30,3 +30,8 @@ Counts of the co-simulated logic
 The whole of CI took 357 minutes of processor time on 8 cores (.ci/run on a clean clone, with the old kick), and the system bench took about 187 of them: run 1 waited 5.5 ms before it released por_n and then 256 cycles from det to valid, and run 2 waited 320 cycles after the step.
 With the kick that no longer moves xin's dc (bench kick note), run 1 releases por_n at 1 ms and starts 4 mV below the trip, and run 2 waits 96 cycles after the step, where det fell 21 to 29 cycles after it at the three corners (system bench, extracted core and DAC, d701f63, with a wait of 192).
 The co-simulated logic of run 1 confirms the trip over 64 cycles instead of 256 (its CONFIRM parameter), as run 2's logic already waits END_WAIT cycles instead of W: the analog chain from the trip through det, the logic's count and valid to the first step is the same, and the logic bench runs the full counts in Icarus.
+
+The CI run of commit ca2e364 took 242 minutes of processor time, with the end-game run at ff_1p32v_70c repeated at 512 points a cycle after its latches jumped at 256 (design note on the latch jump) and the crossing configuration and the codestep bench added.
+The settle bench's three envelope runs then took about 20 minutes a corner, most of it in the squarer's output stages, which switch on every cycle and only load the supply.
+They now keep the squarer's input stage alone (its input pair, tail and loads, which is all that xin sees), as the codestep bench does.
+At tt the 250 mV run took 151 s against 614 s, and the figures moved from 365.0 to 369.9 uV of growth, from 1187.6 to 1184.3 uV of decay and not at all in the fundamental over dc (1.768), `signoff sim signoff/gatxo.toml settle --corner tt` at commit d29eb53 with the change.
