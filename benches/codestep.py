@@ -13,7 +13,6 @@ quarters of the run time, are left out.
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -106,9 +105,7 @@ def main():
     cycles = LEAD_CYCLES + RELEASE_CYCLES + STEP_CYCLES
     folder = corner.folder / "codestep"
     folder.mkdir(parents=True, exist_ok=True)
-    top = folder / "gatxo_squarer_input.spice"
-    top.write_text(preload.squarer_input_top((preload.ROOT / "spice" / "gatxo.spice").read_text(),
-                                             Path(corner.netlist).read_text()))
+    top = preload.squarer_input_file(corner, folder)
     drive = inputs(corner.vdd, release, step)
     xo.run_stepped(lambda points: preload.deck(corner, CODES[0], trip_gate / per_volt, cycles, det_en=1,
                                                points=points, initial=preload.bias_preload(gate_dc),

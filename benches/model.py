@@ -444,8 +444,13 @@ class CornerModel:
 
 
 def corner_model(environment):
-    """The corner's CornerModel, built once for all benches at the corner."""
-    return shared.once("model", (), lambda: CornerModel(environment), environment)
+    """The corner's CornerModel, built once for all benches at the corner.
+
+    It is built from this file imported as the module model, so that its pickle in the shared
+    store names a class that every bench can load, also when this file runs as the model bench.
+    """
+    import model as module
+    return shared.once("model", (), lambda: module.CornerModel(environment), environment)
 
 
 def drive_run(corner, code, amplitude, per_volt, cycles):
@@ -454,13 +459,14 @@ def drive_run(corner, code, amplitude, per_volt, cycles):
     Gear integration, and a finer maximum step on each retry, because runs
     stopped on a too-small timestep at tt and ss. Gear's numerical damping is
     far below what the current's harmonics would show, and the envelope is
-    not measured here.
+    not measured here. The squarer keeps its input stage alone, which loads xin as the whole
+    squarer does; its output stages only load the supply and take most of the run's time.
     """
-    text = preload.deck(corner, code, amplitude / per_volt, cycles)
+    folder = corner.folder / "drive_300"
+    text = preload.deck(corner, code, amplitude / per_volt, cycles, top=preload.squarer_input_file(corner, folder))
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
     if text.count("method=trap") != 1 or tran is None:
         raise xo.MeasurementError("the preloaded deck no longer has one trap option and one tran line")
-    folder = corner.folder / "drive_300"
     for points in DRIVE_POINTS_PER_CYCLE:
         step = f"{xo.PERIOD / points:.6g}"
         deck = text.replace("method=trap", "method=gear").replace(

@@ -177,3 +177,12 @@ def squarer_input_top(top_text, cells_text):
     lines[squarer[0]] = " ".join(fields[:3] + fields[4:8] + ["gatxo_squarer_input"])
     return ("\n".join(lines) + "\n\n.subckt gatxo_squarer_input xin vref pbias nbias vdd vss\n"
             + "\n".join(kept) + "\n.ends gatxo_squarer_input\n")
+
+
+def squarer_input_file(corner, folder):
+    """Write the top level with the squarer cut to its input stage into folder; return its path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top = folder / "gatxo_squarer_input.spice"
+    top.write_text(squarer_input_top((ROOT / "spice" / "gatxo.spice").read_text(), Path(corner.netlist).read_text()))
+    return top

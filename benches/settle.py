@@ -7,7 +7,6 @@ at the trip at full code.
 
 import os
 import sys
-from pathlib import Path
 
 import model
 import preload
@@ -95,9 +94,7 @@ def main():
 
     # the squarer's output stages switch on every cycle and only load the supply, so the envelope
     # runs keep its input stage alone, which took a quarter of the time at tt
-    top = corner.folder / "gatxo_squarer_input.spice"
-    top.write_text(preload.squarer_input_top((preload.ROOT / "spice" / "gatxo.spice").read_text(),
-                                             Path(corner.netlist).read_text()))
+    top = preload.squarer_input_file(corner, corner.folder)
 
     growth, mean, time, wave, start = envelope_run(corner, "grow_250", code, 0.250, per_volt, MEASURE_CYCLES, oscillator, top)
     print(f"gate_250_mv = {mean * 1e3:.2f}")

@@ -383,3 +383,18 @@ def test_operating_points_need_a_boost_above_full_code():
     weak = re.sub(r"^operating_boost \S+", "operating_boost 1e-07", log, flags=re.M)
     with pytest.raises(xo.MeasurementError, match="boost"):
         bench.parse_operating(weak)
+
+
+def test_corner_model_pickles_under_an_importable_module(monkeypatch):
+    """A copy of the bench that runs under another name (the model bench runs as __main__)
+    still builds the class of the module model, which the other benches can unpickle."""
+    import pickle
+    import runpy
+
+    import shared
+    copy = runpy.run_path(str(Path(bench.__file__)), run_name="model_bench_copy")
+    monkeypatch.setattr(bench.CornerModel, "__init__", lambda self, environment: setattr(self, "seen", environment))
+    monkeypatch.setattr(shared, "once", lambda name, arguments, compute, environment: compute())
+    built = copy["corner_model"]({"SIGNOFF_CORNER": "tt"})
+    assert type(built).__module__ == "model"
+    assert pickle.loads(pickle.dumps(built)).seen == {"SIGNOFF_CORNER": "tt"}
