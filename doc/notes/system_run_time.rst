@@ -35,3 +35,8 @@ The CI run of commit ca2e364 took 242 minutes of processor time, with the end-ga
 The settle bench's three envelope runs then took about 20 minutes a corner, most of it in the squarer's output stages, which switch on every cycle and only load the supply.
 They now keep the squarer's input stage alone (its input pair, tail and loads, which is all that xin sees), as the codestep bench does.
 At tt the 250 mV run took 151 s against 614 s, and the figures moved from 365.0 to 369.9 uV of growth, from 1187.6 to 1184.3 uV of decay and not at all in the fundamental over dc (1.768), `signoff sim signoff/gatxo.toml settle --corner tt` at commit d29eb53 with the change.
+
+The CI run of commit 0c1f4d8, with the settle bench still simulating the whole squarer, took 111 minutes and 455 minutes of processor time on 8 cores (.ci/run on a clean clone with an empty HOME); the system bench took about 186 of them and the settle bench about 133.
+The CI run of commit deb5e48, with the settle, code-step and model drive runs on the squarer's input stage, took 100 minutes and 311 minutes of processor time.
+Its longest run was the system bench at ff_1p32v_70c, whose end game jumped at 256 points a cycle and ran again at 512.
+The 200 minutes that CI may take are not met; the system bench alone is close to that figure.

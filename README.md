@@ -41,7 +41,7 @@ Only `SIGNOFF PASS` is signed off.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on commit ca2e364 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702, and the bracketed clock-valid times from `signoff sim` runs of the model bench on commit 4f5826c, which gave the same unbracketed times.
+The figures below come from the sign-off run of `.ci/run` on commit deb5e48 (a clean clone, 8 cores), which simulates the drawn core and DAC extracted (capacitance only) and the other blocks as schematics, except where the schematic or the model is named; the hold and loss rows come from `signoff sim` runs of commits 10d341c to 3f53702, and the bracketed clock-valid times from the same CI run's model bench.
 The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blank cell was not run at that corner.
 
 | figure | limit | tt | ss | ff | source |
@@ -49,24 +49,24 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | negative resistance at full code with the boost | >= 250 kOhm (plan 430) | 461.7 | 438.6 | 446.3 | extracted |
 | negative resistance, core configuration | >= 250 kOhm | 466.6 | 440.3 | 454.8 | extracted core |
 | settled code (model's search, transistor trip and release) | | 16 | 17 | 16 | model |
-| growth over 100 cycles from 250 mV | >= 1 uV | 365.0 | 319.0 | 453.4 | extracted |
-| decay over 100 cycles from 400 mV | >= 1 uV | 1187.6 | 1154.2 | 1426.3 | extracted |
-| fundamental over dc at 300 mV | >= 1.5 | 1.768 | 1.772 | 1.740 | extracted |
+| growth over 100 cycles from 250 mV | >= 1 uV | 369.9 | 320.2 | 470.7 | extracted, squarer's input stage |
+| decay over 100 cycles from 400 mV | >= 1 uV | 1184.3 | 1153.9 | 1407.6 | extracted, squarer's input stage |
+| fundamental over dc at 300 mV | >= 1.5 | 1.768 | 1.772 | 1.740 | extracted, squarer's input stage |
 | duty cycle into 100 fF | 40 to 60 % | 50.2 | 51.2 | 48.7 | extracted |
 | squarer alone, duty at 300 mV | 45 to 55 % | 50.2 | 51.1 | 48.8 | schematic squarer |
 | squarer's own current at 300 mV | <= 15 nA (tt) | 13.1 | 10.1 | 30.7 | schematic squarer |
 | smallest DAC step, 20 mismatch samples | >= 0.01 nA | 6.34 | | | extracted |
 | boost group current, 20 mismatch samples | | 392 to 419 nA | | | extracted |
 | bias-loop margin, worst code, detector on | >= 45 deg | 50.4 | 50.7 | 52.2 | extracted |
-| drain dip at the boost release, cycle mean | <= 125 mV | 226.1 | 218.7 | 218.7 | extracted, no squarer |
-| drain settling after the boost release, 5 mV | <= 256 cycles | 129 | 164 | 137 | extracted, no squarer |
-| drain dip at the step from 30 to 29 | <= 125 mV | 20.4 | 29.8 | 13.7 | extracted, no squarer |
-| drain settling after the step from 30 to 29 | <= 256 cycles | 32 | 42 | 22 | extracted, no squarer |
+| drain dip at the boost release, cycle mean | <= 125 mV | 226.1 | 220.6 | 218.6 | extracted, squarer's input stage |
+| drain settling after the boost release, 5 mV | <= 256 cycles | 129 | 169 | 137 | extracted, squarer's input stage |
+| drain dip at the step from 30 to 29 | <= 125 mV | 20.3 | 27.6 | 13.7 | extracted, squarer's input stage |
+| drain settling after the step from 30 to 29 | <= 256 cycles | 32 | 29 | 22 | extracted, squarer's input stage |
 | core start-up after the supply ramp | <= 10 ms | 3.94 | 6.13 | 2.47 | extracted |
 | detector trip as gate amplitude | 300 to 330 mV | 319.6 | 320.3 | 319.0 | extracted |
 | clock valid from thermal noise | <= 1 s (plan 0.85) | 0.579 (0.642) | 0.615 (0.687) | 0.581 (0.644) | model, whose start-up Rneg lies above the negres bench's, so these times are low; in brackets with the model's loss raised by the 38 to 39 kOhm by which its full-code Rneg exceeds the transistors', which still leaves its Rneg with the boost 48 to 56 kOhm above the negres bench's |
 | calibration done from thermal noise | <= 6 s | 4.33 | 4.11 | 4.33 | model |
-| model against transistors, core I1 | <= 10 % | 4.48 | 3.79 | 5.50 | model and extracted |
+| model against transistors, core I1 | <= 10 % | 4.26 | 3.73 | 4.86 | model and extracted, squarer's input stage |
 | core loss at the drain's 0.53 V | (plan 25 kOhm) | 22.9 | | | model deck, extracted |
 | drain at the first trip, dc, trough, crest | | 0.523, 0.034, 0.994 | 0.526, 0.039, 0.978 | 0.532, 0.038, 1.021 | extracted |
 | clk_out period change at the boost release and first step | | 662 ns | 666 ns | 702 ns | extracted |
@@ -81,7 +81,8 @@ det rose at 308.8 to 313.3 mV of gate amplitude, 6 to 11 mV below the trip bench
 The boost release and the first step come together at valid and change one clk_out period by 0.66 to 0.70 us.
 Run 2 ended at the settled code at every corner (at ff after a rerun at 512 points a cycle, where the latches held), with the logic's switched supply collapsed, the code held and 100 clean cycles after done.
 The drain's trough at the first trip lies at 34 to 39 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.021 V, 0.299 V below vdd.
-The code-step rows come from one run a corner that starts at the trip with full code and the boost, raises valid with the step to code 30 and later steps to 29, with the squarer left out of the deck.
+The code-step rows come from one run a corner that starts at the trip with full code and the boost, raises valid with the step to code 30 and later steps to 29.
+The settle, code-step and model runs keep the squarer's input stage alone, which loads xin as the whole squarer does; its output stages, which only load the supply, are left out of those decks.
 The drain's mean falls by more than 0.2 V at the release, because the gate's class-C level drops by about 0.2 V and follows only through R_b into Cc.
 The misses stand on the pending list with their reasons, and the design notes in doc/notes record what was tried.
 
