@@ -23,8 +23,8 @@ import xo
 
 # at 256 points a cycle or more no short step follows a long one at a squarer edge, where
 # coarser steps stalled or let a result latch jump to a second solution of the trapezoidal step;
-# 512 points ran the same, with a third more points and time; the end game at ff_1p32v_70c
-# stalled at 256 points, so a stalled run is repeated at 512
+# 512 points ran the same, with a third more points and time; a run that stalls or whose latches
+# jump is repeated at 512
 POINTS_PER_CYCLE = 256
 RETRY_POINTS = (POINTS_PER_CYCLE, 512)
 

@@ -134,4 +134,41 @@ Cw_det_en det_en vss 5f
 Cw_por por vss 1f
 Cw_logic_down logic_down vss 1f
 Cw_logic_rst_n logic_rst_n vss 5f
+* each latch's inner nodes, 2 fF as on the comparator; with device charge alone the latches flipped
+* together in one 10 ns trapezoidal step of a whole-circuit run (design note on the result latch jump)
+Cw_done_n done_n vss 2f
+Cw_done_low done_low vss 2f
+Cw_done_high done_high vss 2f
+Cw_valid_n valid_n vss 2f
+Cw_valid_low valid_low vss 2f
+Cw_valid_data_low valid_data_low vss 2f
+Cw_valid_data_high valid_data_high vss 2f
+Cw_valid_keep_low valid_keep_low vss 2f
+Cw_valid_keep_high valid_keep_high vss 2f
+Cw_valid valid vss 2f
+Cw_code4_n code4_n vss 2f
+Cw_code4_data_low code4_data_low vss 2f
+Cw_code4_data_high code4_data_high vss 2f
+Cw_code4_keep_low code4_keep_low vss 2f
+Cw_code4_keep_high code4_keep_high vss 2f
+Cw_code3_n code3_n vss 2f
+Cw_code3_data_low code3_data_low vss 2f
+Cw_code3_data_high code3_data_high vss 2f
+Cw_code3_keep_low code3_keep_low vss 2f
+Cw_code3_keep_high code3_keep_high vss 2f
+Cw_code2_n code2_n vss 2f
+Cw_code2_data_low code2_data_low vss 2f
+Cw_code2_data_high code2_data_high vss 2f
+Cw_code2_keep_low code2_keep_low vss 2f
+Cw_code2_keep_high code2_keep_high vss 2f
+Cw_code1_n code1_n vss 2f
+Cw_code1_data_low code1_data_low vss 2f
+Cw_code1_data_high code1_data_high vss 2f
+Cw_code1_keep_low code1_keep_low vss 2f
+Cw_code1_keep_high code1_keep_high vss 2f
+Cw_code0_n code0_n vss 2f
+Cw_code0_data_low code0_data_low vss 2f
+Cw_code0_data_high code0_data_high vss 2f
+Cw_code0_keep_low code0_keep_low vss 2f
+Cw_code0_keep_high code0_keep_high vss 2f
 .ends gatxo_hold

@@ -1,5 +1,5 @@
-Result latch jumping state under KLU
-====================================
+Result latch jump
+=================
 
 In the whole-circuit end-game run at tt the done latch of the result latches went from 0 to 1 within a single time step, 115 cycles into the run, with done_in, por_n and both supplies at rest.
 The code latches closed on it and kept only the bits that happened to be low, so the run ended at code 16 with the logic still searching.
@@ -9,4 +9,12 @@ The unit bench of the result latches uses gear integration and was not affected.
 
 At 256 points a cycle the end-game run at ff_1p32v_70c jumped once more after the boost gate reservoir was added (CI run of commit 0565b5f): clk_valid fell, cal_done rose and det_en fell in one step of 9.7 ns that followed steps of about 33 ns, with valid_in at 1.25 V and done_in at 0.
 The bench's latch check failed the run, as it must.
-A run whose latches jump is now repeated at 512 points a cycle, the step at which the first whole-circuit runs showed no jump, and the check applies to that run too, so a jump there still fails the bench.
+A run whose latches jump is repeated at 512 points a cycle, the step at which the first whole-circuit runs showed no jump, and the check applies to that run too, so a jump there still fails the bench.
+In the CI run of commit deb5e48 the end game at ff_1p32v_70c jumped in the same way, and its rerun at 512 points brought the bench at that corner to 82 minutes against its time-out of 90.
+
+Cause, as the runs below bear out: the latches' inner nodes had no wire loads, unlike the comparator's, so each held only the charge of a few 0.15 um devices.
+The end-game deck of that run, cut at 3.6 ms and run at 256 points a cycle, jumped again at 3.3984 ms: in one step of 9.7 ns after steps of about 33 ns, done_n fell from 1.32 V to 6 mV and valid_n rose from 0 to 1.24 V, with done_in at 0, valid_in at 1.25 V, por_n, vdd and clk_out at rest.
+At 384 points a cycle the same deck stalled at 2.09 ms.
+
+Fix: every inner node of the done, valid and code latches carries an estimated wire load of 2 fF, as the comparator's nodes do.
+The same cut deck then ran to 3.6 ms at 256 points a cycle with no latch edge against its input.
