@@ -12,6 +12,7 @@ collapse when the header opens, as on silicon.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,9 +25,11 @@ import xo
 # at 256 points a cycle or more no short step follows a long one at a squarer edge, where
 # coarser steps stalled or let a result latch jump to a second solution of the trapezoidal step;
 # 512 points ran the same, with a third more points and time; a run that stalls or whose latches
-# jump is repeated at 512
+# jump is repeated at 512. The end game stalled or jumped at 256 at ff_1p32v_70c, so it runs at 512
+# from the start, and both runs go at once, each in its own folder and ngspice
 POINTS_PER_CYCLE = 256
 RETRY_POINTS = (POINTS_PER_CYCLE, 512)
+END_GAME_POINTS = (512,)
 
 # the squarer's edges take most of the points, so a looser reltol costs little accuracy here
 # and saves 40% of the time; the lossless tank check bounds what it costs the envelope
@@ -195,17 +198,23 @@ wrdata run.dat {probes}
 
 
 def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELEASE, second=None,
-        initial=""):
+        initial="", points_list=RETRY_POINTS, say=None):
+    """One whole-circuit run at the first of points_list that neither stalls nor lets a latch jump.
+
+    say takes the notes of a rerun (stderr by default), so that a run on a second thread can keep
+    them until the first has printed its figures.
+    """
+    say = say or (lambda message: print(message, file=sys.stderr))
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.build(folder, top, params)
 
     # a latch that jumps to the trapezoidal step's second solution is a numerical event, so the
     # run is repeated once at the finer step, where that jump fails the run
-    for points in RETRY_POINTS:
+    for points in points_list:
         log = xo.run_stepped(lambda points: deck(corner, vvp, folder, vcm, ramp, stages, tail, points=points,
                                                  por_release=por_release, second=second, initial=initial),
-                             RETRY_POINTS[RETRY_POINTS.index(points):], folder, "run")
+                             points_list[points_list.index(points):], folder, "run", say=say)
         cosim.check_log(log)
         time, wave = xo.read_wrdata(folder / "run.dat", SAVED)
         planned = xo.measured(log, "planned_end_s")
@@ -215,9 +224,9 @@ def run(corner, name, top, params, vcm, ramp, stages, tail, por_release=POR_RELE
         if not jumps:
             return time, wave
         message = f"{name}: result latch changed state against its input: {'; '.join(jumps)}"
-        if points == RETRY_POINTS[-1]:
+        if points == points_list[-1]:
             raise xo.MeasurementError(message)
-        print(f"{message}; rerun at {RETRY_POINTS[-1]} points a cycle", file=sys.stderr)
+        say(f"{message}; rerun at {points_list[-1]} points a cycle")
 
 
 def latch_jumps(time, wave, vdd, after):
@@ -371,19 +380,29 @@ def first_trip(corner, per_volt, trip_xin, trip_gate, gate_dc):
     return ok
 
 
-def end_game(corner, per_volt, trip_gate, release_gate, settled, gate_dc):
-    """Run 2: one code above the settled code with det high, then the step and det falling."""
-    vdd = corner.vdd
+def end_game_kick(per_volt, trip_gate, release_gate):
+    """The end game's second kick, as (motional charge step, time)."""
+    first, second = trip_gate + ABOVE_TRIP, release_gate - BELOW_RELEASE
+    return (second - first) / per_volt, KICK_START + SECOND_KICK * xo.PERIOD
+
+
+def end_game_run(corner, per_volt, trip_gate, release_gate, settled, gate_dc, say):
+    """Run 2's simulation: one code above the settled code with det high, then the step."""
     params = {"START_CODE": settled + 1, "W": END_WAIT, "FIRST_WAIT": FIRST_WAIT}
     stages = [("cal_done", (FIRST_WAIT + END_WAIT + 60) * xo.PERIOD)]
     # det rises on the first kick, just above the trip; once the search has stepped, a second
     # kick takes the amplitude just below where det falls, as the envelope would reach after a
     # long wait at the settled code
-    first, second = trip_gate + ABOVE_TRIP, release_gate - BELOW_RELEASE
-    kick = ((second - first) / per_volt, KICK_START + SECOND_KICK * xo.PERIOD)
-    time, wave = run(corner, "end_game", "gatxo_cal_endgame", params, first / per_volt, 0, stages,
-                     (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD, second=kick,
-                     initial=preload.bias_preload(gate_dc, core="xdut.xanalog.xcore"))
+    return run(corner, "end_game", "gatxo_cal_endgame", params, (trip_gate + ABOVE_TRIP) / per_volt, 0, stages,
+               (CLEAN_CYCLES + COLLAPSE_CYCLES + 3) * xo.PERIOD,
+               second=end_game_kick(per_volt, trip_gate, release_gate),
+               initial=preload.bias_preload(gate_dc, core="xdut.xanalog.xcore"),
+               points_list=END_GAME_POINTS, say=say)
+
+
+def end_game(corner, kick, settled, time, wave):
+    """Run 2's figures: the step, det falling, done, the held code and the clean cycles after."""
+    vdd = corner.vdd
     ok = True
 
     codes = code_series(wave, vdd)
@@ -482,21 +501,33 @@ def main():
     except model.gm.ModelError as err:
         raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
     print(f"gate_dc_model_first_trip_v = {gate_start:.4f}")
-    ok = first_trip(corner, per_volt, trip_xin, trip_gate, gate_start)
-
     search = corner_model.search(trip_gate, release=release_gate)
     settled = search.code
-    print(f"settled_code = {settled}")
-    if search.timed_out:
-        print("end game: the model's search ends on its first-trip timeout, so no step ends it")
-        ended, current = False, None
-    else:
+    gate_end = None
+    if not search.timed_out:
         try:
             gate_end = oscillator.operating(settled + 1, trip_gate + ABOVE_TRIP)[0]
         except model.gm.ModelError as err:
             raise xo.MeasurementError(f"no class-c gate level from the model ({err})") from err
+
+    # the two runs share nothing but the corner's shared runs, so the end game runs on a second
+    # thread while run 1 goes on here; its notes wait until run 1 has printed its figures
+    notes = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        later = None if gate_end is None else pool.submit(
+            end_game_run, corner, per_volt, trip_gate, release_gate, settled, gate_end, notes.append)
+        ok = first_trip(corner, per_volt, trip_xin, trip_gate, gate_start)
+        ran = later.result() if later is not None else None
+    for note in notes:
+        print(note, file=sys.stderr)
+
+    print(f"settled_code = {settled}")
+    if ran is None:
+        print("end game: the model's search ends on its first-trip timeout, so no step ends it")
+        ended, current = False, None
+    else:
         print(f"gate_dc_model_end_game_v = {gate_end:.4f}")
-        ended, current = end_game(corner, per_volt, trip_gate, release_gate, settled, gate_end)
+        ended, current = end_game(corner, end_game_kick(per_volt, trip_gate, release_gate), settled, *ran)
     ok = ok and ended
 
     if current is None:

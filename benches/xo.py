@@ -191,7 +191,7 @@ def run_ngspice(deck_text, folder, name, timeout_cycles=None):
     return log
 
 
-def run_stepped(make_deck, points_list, folder, name):
+def run_stepped(make_deck, points_list, folder, name, say=print):
     """Run the deck that make_deck(points) gives, with more points a cycle after a stalled step."""
     for points in points_list:
         try:
@@ -199,7 +199,7 @@ def run_stepped(make_deck, points_list, folder, name):
         except MeasurementError as err:
             if "timestep too small" not in str(err).lower() or points == points_list[-1]:
                 raise
-            print(f"{Path(folder).name}: time step stalled at {points} points a cycle, rerun with more")
+            say(f"{Path(folder).name}: time step stalled at {points} points a cycle, rerun with more")
     raise MeasurementError("no points a cycle to run with")
 
 

@@ -134,8 +134,7 @@ Cw_det_en det_en vss 5f
 Cw_por por vss 1f
 Cw_logic_down logic_down vss 1f
 Cw_logic_rst_n logic_rst_n vss 5f
-* each latch's inner nodes, 2 fF as on the comparator; with device charge alone the latches flipped
-* together in one 10 ns trapezoidal step of a whole-circuit run (design note on the result latch jump)
+* each latch's inner nodes, 2 fF as on the comparator's
 Cw_done_n done_n vss 2f
 Cw_done_low done_low vss 2f
 Cw_done_high done_high vss 2f

@@ -250,3 +250,20 @@ def test_extremes_outside_the_run_fail():
     time, value = sine(0.2, cycles=5)
     with pytest.raises(xo.MeasurementError):
         xo.extremes(time, value, 2 * PERIOD, 4)
+
+
+def test_stall_note_goes_to_the_given_channel(monkeypatch, tmp_path, capsys):
+    calls = []
+
+    def run_ngspice(text, folder, name):
+        calls.append(text)
+        if len(calls) == 1:
+            raise xo.MeasurementError("ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 2.9e-3")
+        return "log"
+
+    monkeypatch.setattr(xo, "run_ngspice", run_ngspice)
+    notes = []
+    assert xo.run_stepped(lambda points: f"deck {points}", [256, 512], tmp_path, "run", say=notes.append) == "log"
+    assert calls == ["deck 256", "deck 512"]
+    assert len(notes) == 1 and "stalled at 256" in notes[0]
+    assert capsys.readouterr().out == ""

@@ -12,9 +12,9 @@ The bench's latch check failed the run, as it must.
 A run whose latches jump is repeated at 512 points a cycle, the step at which the first whole-circuit runs showed no jump, and the check applies to that run too, so a jump there still fails the bench.
 In the CI run of commit deb5e48 the end game at ff_1p32v_70c jumped in the same way, and its rerun at 512 points brought the bench at that corner to 82 minutes against its time-out of 90.
 
-Cause, as the runs below bear out: the latches' inner nodes had no wire loads, unlike the comparator's, so each held only the charge of a few 0.15 um devices.
+The latches' inner nodes had no wire loads, unlike the comparator's, so each held only the charge of a few 0.15 um devices.
 The end-game deck of that run, cut at 3.6 ms and run at 256 points a cycle, jumped again at 3.3984 ms: in one step of 9.7 ns after steps of about 33 ns, done_n fell from 1.32 V to 6 mV and valid_n rose from 0 to 1.24 V, with done_in at 0, valid_in at 1.25 V, por_n, vdd and clk_out at rest.
 At 384 points a cycle the same deck stalled at 2.09 ms.
-
-Fix: every inner node of the done, valid and code latches carries an estimated wire load of 2 fF, as the comparator's nodes do.
-The same cut deck then ran to 3.6 ms at 256 points a cycle with no latch edge against its input.
+Every inner node of the done, valid and code latches now carries an estimated wire load of 2 fF, as the comparator's nodes do, and the same cut deck then ran to 3.6 ms at 256 points a cycle with no latch edge against its input.
+The loads do not settle the numerics, though: the whole bench at ff_1p32v_70c with them (`signoff sim signoff/gatxo.toml system --corner ff_1p32v_70c` at commit e80aa28) stalled in its end game at 256 points a cycle at 2.880 ms, with the time step down to 1e-19 s, and ran past its time-out of 90 minutes in the rerun at 512.
+The end game therefore runs at 512 points a cycle from the start at every corner, beside run 1 on a second thread; run 1 ran clean at 256 at every corner in the CI run of deb5e48 and stays there.

@@ -40,3 +40,5 @@ The CI run of commit 0c1f4d8, with the settle bench still simulating the whole s
 The CI run of commit deb5e48, with the settle, code-step and model drive runs on the squarer's input stage, took 100 minutes and 311 minutes of processor time.
 Its longest run was the system bench at ff_1p32v_70c, whose end game jumped at 256 points a cycle and ran again at 512.
 The 200 minutes that CI may take are not met; the system bench alone is close to that figure.
+The CI run of commit 8ab9d6e on record failed on the gatxo configuration after 113 minutes; the system bench at ff_1p32v_70c, which took 82 of its 90 minutes in the clean-clone run of deb5e48, is the likely cause, as its time-out is the only one that run came near.
+The end game now runs at 512 points a cycle from the start (design note on the result latch jump) on a second thread beside run 1, so the bench at a corner takes as long as its longer run, not the sum of both; its processor time stays about the same.
