@@ -31,12 +31,12 @@ The coupling capacitors XCc1 and XCc2 are drawn as eight cap_cmim units of 40.8 
 
 M1 is drawn in one finger (the constant M1_FINGERS). Two fingers of 0.5 µm gave 11% less negative resistance at ss_1p08v_0c than one 1 µm device (240.8 against 270.9 kOhm, extracted).
 
-The drain servo takes two device rows, one on each side of the Metal3 channel. The lower row follows M1 with the input pair, the nmos mirrors and the slew boost (XIP, XIN, XNC, XNO, XXN, XBD, XBK, XBS, XBL1, XBL2). The upper row holds the tail XT, the follower XF1 and its sink XS1, then the seven thick-oxide pmos in one NWell with an ntap1 tie to vdd beside each device. Every nmos has a ptap1 tie beside it. The lower row drops to its tracks in Metal2, and the upper row rises to them in Metal4 so that the two rows' drops never run side by side. The upper row starts 7 µm from the cell's left edge, clear of the rb line's drops and of the coupling capacitor's Metal4 taps. C_s (XCs, 57.7 µm by 57.7 µm in the schematic) is drawn as four cap_cmim units of 28.85 µm in one row under the lower row, which LVS merges to the same area. Its top plate is copy and its bottom plate lsout, and both reach their tracks in Metal4 like XCf's plates. XCf is placed to the right of C_s. The cell measures 192.6 µm by 334.2 µm (64,362 µm²), against 57,534 µm² with the former level shift. The second row, the seven added tracks and C_s each make it taller, while the width is still set by the rhigh lines.
+The drain servo takes two device rows, one on each side of the Metal3 channel. The lower row follows M1 with the input pair, the nmos mirrors and the slew boost (XIP, XIN, XNC, XNO, XXN, XBD, XBK, XBS, XBL1, XBL2). The upper row holds the tail XT, the follower XF1 and its sink XS1, then the seven thick-oxide pmos in one NWell with an ntap1 tie to vdd beside each device. Every nmos has a ptap1 tie beside it. The lower row drops to its tracks in Metal2, and the upper row rises to them in Metal4 so that the two rows' drops never run side by side. The upper row starts 7 µm from the cell's left edge, clear of the rb line's drops and of the coupling capacitor's Metal4 taps. C_s (XCs, 57.7 µm by 57.7 µm in the schematic) is drawn as four cap_cmim units of 28.85 µm in one row under the lower row, which LVS merges to the same area. Its top plate is copy and its bottom plate lsout, and both reach their tracks in Metal4 like XCf's plates. XCf's top plate tap sits 0.5 µm right of its column's middle, so that its Metal4 line (filt) keeps 0.71 µm from the upper row's vdd riser beside it, where Mn.e asks for 0.24 µm beside a line wider than 0.39 µm. XCf is placed to the right of C_s. The cell measures 192.6 µm by 334.2 µm (64,362 µm²), against 57,534 µm² with the former level shift. The second row, the seven added tracks and C_s each make it taller, while the width is still set by the rhigh lines.
 
 Results
 -------
 
-Runs: ``signoff run -j 2 signoff/gatxo_dac.toml`` and ``signoff run -j 2 signoff/gatxo_core.toml``, both on the extracted layouts. The lock check was not made in these runs.
+Runs: ``signoff run -j 2 signoff/gatxo_dac.toml`` on the extracted DAC, and ``signoff run signoff/gatxo_core.toml`` on the extracted core as drawn now. The lock check was not made in the DAC's run.
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +57,12 @@ Runs: ``signoff run -j 2 signoff/gatxo_dac.toml`` and ``signoff run -j 2 signoff
      - no violation
      - 73 devices and 6 ports match
      - 64,362
-     - 3,234
-     - core_negative_resistance: 447.5, 375.0 and 437.7 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c, met
+     - 3,232
+     - core_negative_resistance: 466.6, 440.3 and 454.8 kOhm at tt, ss_1p08v_0c and ff_1p32v_70c, met
 
-The core's wiring figure holds 2,736 fF that Magic extracts from the rhigh bodies to nodes that nothing else touches. They take no part in a simulation, and the kit model carries the lines' own capacitance. The remaining 497 fF are listed below for the largest nets. A net's total takes every extracted capacitor that touches it, so a capacitor between two signal nets is counted on both.
+The DRC column is the kit's KLayout deck as the sign-off command runs it (no density or antenna rules). Its Mn.e and Mn.f checks use KLayout's separation check in the default shielded form, which does not report two wide lines of one metal facing each other: two 0.6 µm Metal4 lines 0.21 µm apart over 8 µm pass it. Both cells as drawn now were therefore also measured once for Mn.e and Mn.f on Metal1 to Metal5 with the same check unshielded (a KLayout script run by hand, not part of CI), and no pair was found.
+
+The core's wiring figure holds 2,736 fF that Magic extracts from the rhigh bodies to nodes that nothing else touches. They take no part in a simulation, and the kit model carries the lines' own capacitance. The remaining 496 fF are listed below for the largest nets. A net's total takes every extracted capacitor that touches it, so a capacitor between two signal nets is counted on both.
 
 .. list-table::
    :header-rows: 1
@@ -69,19 +71,19 @@ The core's wiring figure holds 2,736 fF that Magic extracts from the rhigh bodie
      - total (fF)
      - to vss (fF)
    * - xin
-     - 181
+     - 188
      - 132
    * - gate
-     - 81
+     - 86
      - 34
    * - lsout
      - 76
      - 44
    * - filt
-     - 58
+     - 57
      - 32
    * - vdd
-     - 53
+     - 52
      - 15
    * - copy
      - 32

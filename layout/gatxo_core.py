@@ -163,7 +163,9 @@ riser(*core.top_plate_tap(cs_x + 31.0 + 14.425, cs_top - 0.55, 1), "copy", "m4")
 riser(*core.bottom_plate_tap(cs_x + 62.0 + 14.425, cs_top + 0.6, 1), "lsout", "m4")
 cf_x, cf_top = cs_right + 4.0, -4.5
 core.cap_array(cf_x, cf_top - 13.0, 4, 1, CF, 13.0, 15.0)
-riser(*core.top_plate_tap(cf_x + 6.5, cf_top - 0.55, 1), "filt", "m4")
+# the top plate tap sits 0.5 um right of its column's middle, so that its Metal4 line keeps
+# 0.71 um from the upper row's vdd riser beside it (Mn.e: 0.24 um beside a line over 0.39 um wide)
+riser(*core.top_plate_tap(cf_x + 7.0, cf_top - 0.55, 1), "filt", "m4")
 riser(*core.bottom_plate_tap(cf_x + 36.5, cf_top + 0.6, 1), "vss", "m4")
 
 # resistor lines above the channel, heads down; the xin and drain lines reach it in Metal4
