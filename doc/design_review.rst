@@ -158,7 +158,7 @@ Where a run is named, its figures are in the sign-off report of that bench; wher
    * - R26
      - serious
      - The whole-circuit run stalled where the squarer's first stage leaves its rail, and runs that passed by looser settings let a result latch jump to a second solution of a short trapezoidal step.
-     - The system bench runs run 1 at 256 points a cycle and the end game at 512 with trapezoidal integration, and every run fails if a result latch changes state while its input is on the other side of half supply, or if it ends short of its planned end. 512 points a cycle gave the same figures at tt with a third more time. The latches' inner nodes carry their estimated wire loads.
+     - The system bench runs run 1 at 256 points a cycle and the end game at 512 with trapezoidal integration, repeats a run that stalls or whose latches jump once at 512 and 768 points a cycle, and every run fails if a result latch changes state while its input is on the other side of half supply, or if it ends short of its planned end. 512 points a cycle gave the same figures at tt with a third more time. The latches' inner nodes carry their estimated wire loads.
      - system bench at tt (function_typical) and at every corner
    * - R27
      - minor

@@ -18,3 +18,6 @@ At 384 points a cycle the same deck stalled at 2.09 ms.
 Every inner node of the done, valid and code latches now carries an estimated wire load of 2 fF, as the comparator's nodes do, and the same cut deck then ran to 3.6 ms at 256 points a cycle with no latch edge against its input.
 The loads do not settle the numerics, though: the whole bench at ff_1p32v_70c with them (`signoff sim signoff/gatxo.toml system --corner ff_1p32v_70c` at commit e80aa28) stalled in its end game at 256 points a cycle at 2.880 ms, with the time step down to 1e-19 s, and ran past its time-out of 90 minutes in the rerun at 512.
 The end game therefore runs at 512 points a cycle from the start at every corner, beside run 1 on a second thread; run 1 ran clean at 256 at every corner in the CI run of deb5e48 and stays there.
+With the core as drawn now, the end game at ss_1p08v_0c stalls at 512 points a cycle 0.24 ms in, with the time step down to 7e-20 s, as M1 starts to conduct near a crest of xin (clean-clone CI run of commit 90c6196).
+Its deck, run by hand with ngspice at 384 and at 768 points a cycle, went to its end both times with the same figures: final code 17, det falling 20.6 and 20.7 cycles after the step, 100 clean cycles and 179.39 and 179.37 nA.
+An end game that stalls or whose latches jump at 512 is therefore repeated once at 768, the finer step, where the latch check applies too.

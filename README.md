@@ -75,7 +75,7 @@ The corners are tt (1.2 V, 25 C), ss (ss_1p08v_0c) and ff (ff_1p32v_70c). A blan
 | period jitter (stretch, from .noise) | <= 5 ns | 6.61 | 6.26 | 9.01 | estimate, schematic |
 | hold bench cases (7) | all 1 | all 1 | | | schematic |
 
-The whole-circuit bench runs its run 1 at 256 points a cycle and its end game at 512, both at once, and fails a run in which a result latch changes state against its input; a run 1 that stalls or whose latches jump is repeated once at 512 points a cycle, where the same check applies.
+The whole-circuit bench runs its run 1 at 256 points a cycle and its end game at 512, both at once, and fails a run in which a result latch changes state against its input; a run 1 that stalls or whose latches jump is repeated once at 512 points a cycle, and an end game at 768, where the same check applies.
 Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 4 mV below the trip, releases por_n after 1 ms, and at every corner det rose, valid followed (the co-simulated logic confirms over 64 cycles; the logic bench runs the full 256) and the code stepped to 30.
 det rose at 308.8 to 313.3 mV of gate amplitude, 6 to 11 mV below the trip bench's trip, within the specification's window.
 The boost release and the first step come together at valid and change one clk_out period by 0.66 to 0.70 us.
