@@ -46,4 +46,4 @@ The clean-clone run of that commit (e0033da) on a contended machine took about t
 Every bench's time-out is now two and a half times its time on an idle 8-core machine or more (the system bench's end game at 512 points took up to 44 minutes) (hold 15, bias loop and duty 30, power-up and flow 20, rtl 10, system 110 minutes).
 The clean-clone run of commit 61845de passed (.ci/run exit 0; gatxo and gatxo_crossing open only on their pending rows, gatxo_core and gatxo_dac signed off) in 77 minutes with 398 minutes of processor time on the same contended 8-core machine.
 The clean-clone run of commit 272cb94 passed in the same way in 36 minutes with 175 minutes of processor time on an idle 8-core machine, the end game at ss_1p08v_0c included, which stalled at 512 points a cycle and ran again at 768 (design note on the result latch jump).
-That is within the 200 minutes of processor time that CI may take, on that machine; the same work took 398 minutes on the contended machine above, where the system bench alone (run 1 at 256 and the end game at 512 points a cycle at three corners) took about 155 minutes, so the margin depends on the machine.
+That is within the 200 minutes of processor time that CI may take, on that machine; the run of 61845de took 398 minutes on the contended machine above, so the margin depends on the machine, and the system bench (run 1 at 256 and the end game at 512 points a cycle at three corners) remains the largest part.
