@@ -26,9 +26,8 @@ import xo
 # coarser steps stalled or let a result latch jump to a second solution of the trapezoidal step;
 # 512 points ran the same, with a third more points and time; a run that stalls or whose latches
 # jump is repeated at 512. The end game stalled or jumped at 256 at ff_1p32v_70c, so it runs at 512
-# from the start, and one that stalls or jumps there is repeated at 768 (at ss_1p08v_0c its step
-# stalls at 512 about 0.24 ms in; 768 runs to the end with the same figures as 384); both runs go
-# at once, each in its own folder and ngspice
+# from the start, and one that stalls or jumps there is repeated at 768 (at ss_1p08v_0c it stalls
+# at 512); both runs go at once, each in its own folder and ngspice
 POINTS_PER_CYCLE = 256
 RETRY_POINTS = (POINTS_PER_CYCLE, 512)
 END_GAME_POINTS = (512, 768)

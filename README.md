@@ -79,7 +79,7 @@ The whole-circuit bench runs its run 1 at 256 points a cycle and its end game at
 Run 1 starts with the bias at the model's class-C level for full code with the boost and the crystal 4 mV below the trip, releases por_n after 1 ms, and at every corner det rose, valid followed (the co-simulated logic confirms over 64 cycles; the logic bench runs the full 256) and the code stepped to 30.
 det rose at 308.8 to 313.3 mV of gate amplitude, 6 to 11 mV below the trip bench's trip, within the specification's window.
 The boost release and the first step come together at valid and change one clk_out period by 0.66 to 0.70 us.
-Run 2 ended at the settled code at every corner, with the logic's switched supply collapsed, the code held and 100 clean cycles after done; in that run the end game at ff jumped at 256 points a cycle and was rerun at 512, where the latches held, and the clean-clone run of e0033da, with the end game at 512 from the start, gave the same function and supply currents at every corner; in the clean-clone run of 272cb94 the end game at ss_1p08v_0c stalled at 512 and ran again at 768 points a cycle, with function met and 179.37 nA against 179.39.
+Run 2 ended at the settled code at every corner, with the logic's switched supply collapsed, the code held and 100 clean cycles after done; in that run the end game at ff jumped at 256 points a cycle and was rerun at 512, where the latches held, and the clean-clone run of e0033da, with the end game at 512 from the start, gave the same function and supply currents at every corner; the table's supply currents are those of the clean-clone run of 272cb94, whose end game at ss_1p08v_0c ran at 768 points a cycle after a stall at 512.
 The drain's trough at the first trip lies at 34 to 39 mV, below the 0.1 V that the plan aims at, and its crest at ff at 1.021 V, 0.299 V below vdd.
 The code-step rows come from one run a corner that starts at the trip with full code and the boost, raises valid with the step to code 30 and later steps to 29.
 The settle, code-step and model runs keep the squarer's input stage alone, which loads xin as the whole squarer does; its output stages, which only load the supply, are left out of those decks.
